@@ -1,0 +1,33 @@
+coldwake ac gain and boost
+.include $ROOT/cells/coldwake_lna.spice
+.include $ROOT/benches/en_driver.spice
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_n 0 0
+xdrive en_n en vdd 0 en_driver
+
+* PORT
+vsrc src 0 dc 0 ac 1
+rsrc src port 50
+cblock port rf_in 10p
+
+xdut rf_in rf_out en vdd 0 coldwake_lna
+cload rf_out 0 150f
+
+.control
+set num_threads=1
+op
+let idd_op_ma = -i(vdd)*1e3
+echo "idd_op_ma = $&idd_op_ma"
+
+ac lin 1 2.44e9 2.44e9
+let gain_db = db(v(rf_out)/v(rf_in))
+let boost = v(xdut.xcore.g1)/v(rf_in)
+let a_mag = mag(boost)
+let a_phase_deg = 180/pi*cph(boost)
+echo "gain_db = $&gain_db"
+echo "a_mag = $&a_mag"
+echo "a_phase_deg = $&a_phase_deg"
+.endc
+.end

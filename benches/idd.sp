@@ -1,0 +1,30 @@
+coldwake supply current, active and power-down
+.include $ROOT/cells/coldwake_lna.spice
+.include $ROOT/benches/en_driver.spice
+
+* SUPPLY AND ENABLE
+* en is high until 1 us and falls with a 50 ps edge.
+vdd vdd 0 {vdd}
+ven en_n 0 pwl(0 0 1u 0 1.00005u {vdd})
+xdrive en_n en vdd 0 en_driver
+
+* PORT
+rsrc rf_src 0 50
+cblock rf_src rf_in 10p
+
+xdut rf_in rf_out en vdd 0 coldwake_lna
+cload rf_out 0 150f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vdd)
+tran 1n 4u 0 2n
+meas tran idd_avg avg i(vdd) from=0.7u to=0.95u
+meas tran ipd_avg avg i(vdd) from=3.5u to=4u
+let idd_ma = -idd_avg*1e3
+let ipd_ua = -ipd_avg*1e6
+echo "idd_ma = $&idd_ma"
+echo "ipd_ua = $&ipd_ua"
+.endc
+.end

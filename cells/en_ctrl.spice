@@ -1,0 +1,19 @@
+.subckt en_ctrl en vdd vddr vb1 vb2 vtail vbuf vsink vss
+
+* ENABLE INVERTERS
+* Both inverters take en directly, so the header and the clamps switch together.
+XPH pdh en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 26 fF of header gate in under 0.2 ns
+XNH pdh en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XPH, trip point near vdd/2
+XPC pdc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; five small clamp gates
+XNC pdc en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XPC
+
+* HEADER
+XHD vddr pdh vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 6 mV drop at ss_cold
+
+* CLAMPS
+XC1 vb1 pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the lines carry no DC current, so 1 um is ample
+XC2 vb2 pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
+XC3 vtail pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
+XC4 vbuf pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
+XC5 vsink pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
+.ends en_ctrl
