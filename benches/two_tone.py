@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from waveform_file import MeasurementError, hermite, load_waveforms
+from waveform_file import (MeasurementError, check_finite, hermite, load_waveforms, print_figures,
+                           waveform_path)
 
 COLUMNS = ("time", "v(rf_out)", "v(src)")
 MIN_ROWS = 100
@@ -63,20 +63,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = args.file
-        if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise MeasurementError("SIGNOFF_DIR is not set and no --file was given")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "two_tone.dat")
-        figures = measure(load_waveforms(path, COLUMNS, MIN_ROWS))
-        if not all(np.isfinite(value) for value in figures.values()):
-            raise MeasurementError("a figure came out non-finite")
+        path = waveform_path(args.file, "two_tone.dat")
+        figures = check_finite(measure(load_waveforms(path, COLUMNS, MIN_ROWS)))
     except MeasurementError as error:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

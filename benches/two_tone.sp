@@ -10,8 +10,9 @@ xdrive en_n en vdd 0 en_driver
 * PORT
 * Two tones of -30 dBm available each (20 mV open-circuit) at 2.435 and 2.445 GHz.
 * Every product falls on a 5 MHz grid, so the 200 ns window holds whole periods of all.
-vtone1 src mid sin(0 20m 2.435e9)
-vtone2 mid 0 sin(0 20m 2.445e9)
+.param tone=20m
+vtone1 src mid sin(0 {tone} 2.435e9)
+vtone2 mid 0 sin(0 {tone} 2.445e9)
 rsrc src port 50
 cblock port rf_in 10p
 

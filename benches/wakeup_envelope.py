@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from waveform_file import MeasurementError, hermite, load_waveforms
+from waveform_file import (MeasurementError, check_finite, hermite, load_waveforms, print_figures,
+                           waveform_path)
 
 COLUMNS = ("time", "v(rf_out)", "v(rf_in)", "v(en)")
 SAMPLES_PER_PERIOD = 64
@@ -119,20 +119,13 @@ def main(argv=None):
     try:
         if not args.freq > 0 or not args.band_db > 0 or not 0 < args.settle_fraction < 1:
             raise MeasurementError("--freq and --band-db must be positive, --settle-fraction within (0, 1)")
-        path = args.file
-        if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise MeasurementError("SIGNOFF_DIR is not set and no --file was given")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "wakeup.dat")
-        figures = measure(load(path), args.freq, args.band_db, args.settle_fraction)
-        if not all(np.isfinite(value) for value in figures.values()):
-            raise MeasurementError("a figure came out non-finite")
+        path = waveform_path(args.file, "wakeup.dat")
+        figures = check_finite(measure(load(path), args.freq, args.band_db, args.settle_fraction))
     except MeasurementError as error:
         print(f"wakeup_envelope: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

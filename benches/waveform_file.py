@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 
@@ -58,3 +60,22 @@ def hermite(time, voltage, query):
             + (u**3 - 2 * u**2 + u) * h * derivative[index]
             + (-2 * u**3 + 3 * u**2) * voltage[index + 1]
             + (u**3 - u**2) * h * derivative[index + 1])
+
+
+def waveform_path(path, name):
+    if path is not None:
+        return path
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasurementError("SIGNOFF_DIR is not set and no --file was given")
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
+
+
+def check_finite(figures):
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise MeasurementError("a figure came out non-finite")
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -41,7 +41,7 @@ XRS vsink vsink vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1
 XTOP1 vddr vb1 vss rppd w=0.5u l=25u b=0 ; 13 kohm, with XBOT1 sets the s1 share and 8 kohm at vb1
 XBOT1 vb1 nd1 vss rppd w=0.5u l=33u b=0 ; 17 kohm
 XR1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; M1 density at 22 uA
-XTOPF vddr vbuf vss rppd w=0.5u l=80u b=0 ; 42 kohm, with XBOTF sets the rf_out share
-XBOTF vbuf ndf vss rppd w=0.5u l=112u b=0 ; 58 kohm
+XTOPF vddr vbuf vss rppd w=0.5u l=68u b=0 ; 35 kohm, with XBOTF sets the rf_out share
+XBOTF vbuf ndf vss rppd w=0.5u l=127u b=0 ; 65 kohm, rf_out at 0.3 V or more at ss_cold
 XRF ndf ndf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near the follower density at 7 uA
 .ends bias_ref

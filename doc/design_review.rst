@@ -58,8 +58,8 @@ stand on the pending list with it.
        a run.
      - serious
      - The ramp runs at a 1 ns cap and the tone is resolved only after it.
-     - The startup bench runs in about 20 s at tt. Its gain at tt is compared with the ac
-       bench in doc/design_notes.md. The whole CI time is printed by make check.
+     - The startup bench runs in about 20 s at tt and reads within 0.1 dB of the ac bench
+       there (design notes, on Gear integration). make check prints the whole CI time.
    * - 7
      - A beta-multiplier pair at M1's finger size gives 12 mV of offset, 24 % spread of the
        reference current, and S11 of -9.8 dB in the worst of 20 samples.
@@ -86,6 +86,9 @@ stand on the pending list with it.
      - IIP3 from static polynomial coefficients sees no load current into 150 fF, so the
        model can pass while the follower alone sets an intercept near -18 dBm at ss_cold.
      - serious
-     - See the note on the follower's intercept in doc/design_notes.md.
+     - The sink was raised from 0.3 to 0.42 mA at tt and M2's mirror ratio lowered to pay
+       for it, which gives -16.4 dBm at ss_cold and -14.7 dBm at ss_hot (design notes, on
+       the follower's intercept). The model must carry the load current when it is built.
      - The iip3_two_tone row of the project's configuration: a two-tone transient of the
-       whole circuit at ss_cold and ss_hot, at least -18 dBm.
+       whole circuit at ss_cold and ss_hot, at least -18 dBm. make iip3 repeats it at three
+       levels. The model's agreement is pending with the model.

@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "wakeup_envelope.py"
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(Path(__file__).parent))
 
+import damage  # noqa: E402
 import wakeup_envelope  # noqa: E402
 
 FREQ = 2.44e9
@@ -69,12 +69,7 @@ def write_case(path, waves, columns=("time", "v(rf_out)", "v(rf_in)", "v(en)")):
 
 
 def run_script(*args, env_dir=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = str(env_dir)
-    return subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+    return damage.run_script(SCRIPT, *args, env_dir=env_dir)
 
 
 def figures(stdout):
@@ -223,31 +218,17 @@ def test_file_option(case_dir):
     assert figures(result.stdout)["t_wake_us"] * 1e-6 == pytest.approx(wake_limit(band_db=1.0), abs=2 * PERIOD)
 
 
-def garble(path):
-    lines = path.read_text().splitlines(keepends=True)
-    lines[5000] = "1.0e-07  4.2e-03  garbage  0.0\n"
-    path.write_text("".join(lines))
-
-
 def truncate_fields(path):
     lines = path.read_text().splitlines(keepends=True)
     lines[5000] = " ".join(lines[5000].split()[:3]) + "\n"
     path.write_text("".join(lines))
 
 
-def insert_nan(path):
-    lines = path.read_text().splitlines(keepends=True)
-    fields = lines[20000].split()
-    fields[1] = "nan"
-    lines[20000] = "  ".join(fields) + "\n"
-    path.write_text("".join(lines))
-
-
 def keep_rows(count):
-    def damage(path):
+    def spoil(path):
         lines = path.read_text().splitlines(keepends=True)
         path.write_text("".join(lines[:count + 1]))
-    return damage
+    return spoil
 
 
 def drop_column(path):
@@ -255,19 +236,19 @@ def drop_column(path):
     write_case(path, waves, columns=("time", "v(rf_out)", "v(rf_in)"))
 
 
-@pytest.mark.parametrize("damage", [
+@pytest.mark.parametrize("spoil", [
     pytest.param(lambda path: path.unlink(), id="missing-file"),
     pytest.param(lambda path: path.write_text(""), id="empty-file"),
     pytest.param(keep_rows(0), id="header-only"),
     pytest.param(keep_rows(50), id="too-few-points"),
     pytest.param(drop_column, id="missing-column"),
-    pytest.param(garble, id="garbled-line"),
+    pytest.param(damage.replace_line(5000, "1.0e-07  4.2e-03  garbage  0.0\n"), id="garbled-line"),
     pytest.param(truncate_fields, id="short-line"),
-    pytest.param(insert_nan, id="nan"),
+    pytest.param(damage.insert_nan(20000), id="nan"),
 ])
-def test_bad_file_prints_no_figure(case_dir, damage):
+def test_bad_file_prints_no_figure(case_dir, spoil):
     path = write_case(case_dir / "wakeup.dat", waveforms(sample_times()))
-    damage(path)
+    spoil(path)
     result = run_script(env_dir=case_dir)
     assert result.returncode != 0
     assert "=" not in result.stdout

@@ -40,7 +40,66 @@ The follower's current must carry the 150 fF load current, 2.3 mS times the outp
 and at the intercept that swing takes most of the 0.3 mA. A -42 and -36 dBm check gave
 -15.5 and -15.7 dBm, so the bench is in the third-order region.
 
-Fix: the sink was raised to 18 um (0.45 mA at tt). The products at rf_out fell to -31.3 dBc
-and the intercept rose to -14.4 dBm at tt, with 0.37 dB more gain. A 0.6 mA sink gave only
-0.7 dB more intercept, because the core at d1 (-35 dBc) then dominates. The two-tone bench
-is a row of the project's configuration at ss_cold and ss_hot.
+With the sink at 0.45 mA (stub bias) the products at rf_out fell to -31.3 dBc and the
+intercept rose to -14.4 dBm at tt, with 0.37 dB more gain. A 0.6 mA sink gave only 0.7 dB more
+intercept, because the core at d1 (-35 dBc) then dominates.
+
+With the real reference the constant-gm bias runs the devices at 0.66 times their tt current
+at ss_cold, and the 0.32 mA sink gave -17.9 dBm there, 0.1 dB from the limit. At ss_cold the
+products stood at -30.5 dBc on d1 and -24.2 dBc on rf_out, and already at -39 dBc on rf_in,
+so the core degrades in the cold too.
+
+Fix: the sink is 18 um at 0.42 mA (n_sink = 1.25), and M2's mirror ratio went from 4.1 to 3.7
+units of Iref to pay for it. The total at tt rose from 1.85 to 1.90 mA. The intercept is
+-16.4 dBm at ss_cold and -14.7 dBm at ss_hot, the gain at ss_cold rose from 13.3 to 13.5 dB,
+and NF at ss_hot rose from 6.38 to 6.44 dB. The two-tone bench is a row of the project's
+configuration at ss_cold and ss_hot, and make iip3 repeats it at -36 and -24 dBm a tone.
+
+## Wide PMOS fingers in the reference mirrors
+
+A single 32 um finger of sg13_lv_pmos in a first mirror draft gave 8 uA instead of 40 uA.
+Every mirror device now uses fingers of about 4 um.
+
+## Narrow replicas read high
+
+Narrow NMOS fingers read 10 to 35 mV above wide ones at the same current density, and M2
+runs at 0.9 V of Vds against the replica's Vgs. The M2 replica therefore runs at 6.6 uA/um
+against M2's 10, and each mirror ratio was set by simulation of the whole circuit at tt.
+
+## The start-up never released
+
+A first, stronger start-up pull-up overpowered its release device at ss_cold, so the
+injector stayed on, Iref was wrong and the gain moved by 2.5 dB. XSU and XSD were resized,
+and the start-up current is now 6 nA or less at every corner.
+
+## The vb1 level from a resistor under a replica
+
+The first s1 level was an I·R drop under an M1 replica. It spread by 0.66 to 1.5 times over
+the corners, pushed M1 and the tail into triode at ss_hot and at ff_hot with 1.08 V, and left
+35 kohm on vb1. vb1 is now a Vgs replica plus a fixed share of (vddr - Vgs) from an rppd
+divider, which follows the source of the cascode. This also cut the wake-up time at ss_cold
+from 0.48 to 0.30 us. vbuf is made the same way, with a share of 0.65 so that rf_out stays at
+0.31 V or more at ss_cold.
+
+## Slow reference start after the enable edge
+
+The reference took about 40 ns to start after en rose. A 37 fF kick capacitor from vddr to
+the start-up node and a stronger injector fixed it.
+
+## Open items
+
+- The beta multiplier is PTAT, so Iref at ss_cold is 0.61 times tt and gm1 and gm2 fall
+  about 12 % more than the resistor corner explains. The gain at ss_cold is 13.5 dB, 1.5 dB
+  above the limit before extraction.
+- At ss_hot (1.08 V, 85 C) the tail and M1 cannot both hold 50 mV above Vdsat. The tail has
+  about 2 mV and M1 50 mV. At ff_hot M3 has 18 mV. Every row still passes there.
+- Wake-up is set by the core's own coupling rather than the bias lines. s1 rising through
+  Cc2 lifts g2 about 30 mV too high, which gives a 0.95 dB overshoot at 0.4 us after the edge.
+  The wake-up time is 0.30 us at ss_cold against the 1 us limit.
+- The vb1 and vb2 lines have 8.7 and 3.1 kohm of output impedance at ss_cold, which makes
+  their time constants with the core's Rb·Cc about 36 to 38 ns, over the 30 ns aimed at.
+- The start-up injector is not needed at the corners run. With its drain open, the startup
+  bench still reaches full gain at every corner, because at zero current the K = 8 pair in
+  weak inversion gives the loop a gain near 8 and leakage starts it. The planted fault
+  startup_injector_open is therefore not caught and stays listed. The fault that the startup
+  row catches is startup_release_open, a start-up that never turns off (5.6 dB at tt).
