@@ -32,9 +32,18 @@ def limits(path):
         low = re.search(r"^min = (\S+)", block, re.M)
         high = re.search(r"^max = (\S+)", block, re.M)
         stretch = re.search(r"^stretch = true", block, re.M)
+        unit = re.search(r'^unit = "([^"]*)"', block, re.M)
+        corners = re.search(r"^corners = \[([^\]]*)\]", block, re.M)
+        samples = re.search(r"^samples = ", block, re.M)
         bound = " and ".join(part for part in (
             f"≥ {low.group(1)}" if low else "", f"≤ {high.group(1)}" if high else "") if part)
-        found[name] = bound + (" (stretch)" if stretch else "")
+        found[name] = {
+            "bound": bound + (" (stretch)" if stretch else ""),
+            "unit": unit.group(1) if unit else "",
+            # mismatch samples are run at the typical corner alone
+            "corners": (["tt"] if samples else
+                        re.findall(r'"([^"]+)"', corners.group(1)) if corners else list(CORNERS)),
+        }
     return found
 
 
@@ -42,27 +51,26 @@ def cell(values, high_is_good):
     if not values:
         return "not run"
     if len(values) == 1:
-        return f"{values[0]:.4g}"
+        return f"{values[0]:#.4g}"
     worst = min(values) if high_is_good else max(values)
-    return f"{worst:.4g} (worst of {len(values)})"
+    return f"{worst:#.4g} (worst of {len(values)})"
 
 
-def table(rows, bounds, order):
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |",
-             "|---" * (len(CORNERS) + 4) + "|"]
-    for name in order:
-        bound = bounds.get(name, "")
-        if name not in rows:
-            lines.append(f"| {name} | {bound} | | " + " | ".join("not run" for _ in CORNERS) + " | |")
-            continue
-        entry = rows[name]
-        high_is_good = "≥" in bound
+def table(rows, specs):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
+             "|---" * (len(CORNERS) + 3) + "|"]
+    for name, spec in specs.items():
+        entry = rows.get(name)
         cells = []
         for corner in CORNERS:
-            values = entry["values"].get((corner, "samples")) or entry["values"].get((corner, "nominal"), [])
-            cells.append(cell(values, high_is_good))
-        lines.append(f"| {name} | {bound} | {entry['unit']} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(entry['netlist']))} |")
+            if corner not in spec["corners"]:
+                cells.append("not held")
+            elif entry is None:
+                cells.append("not built")
+            else:
+                values = entry["values"].get((corner, "samples")) or entry["values"].get((corner, "nominal"), [])
+                cells.append(cell(values, "≥" in spec["bound"]))
+        lines.append(f"| {name} | {spec['bound']} | {spec['unit']} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -73,11 +81,12 @@ def main():
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
 
-    bounds = {}
+    specs = {}
     for path in ("signoff/coldwake.limits.toml", "signoff/coldwake.toml"):
-        bounds.update(limits(path))
+        specs.update(limits(path))
     rows = load(args.values)
-    body = f"{args.run}\n\n{table(rows, bounds, list(bounds))}"
+    netlists = sorted(set().union(*(entry["netlist"] for entry in rows.values())))
+    body = f"{args.run} Netlist: {', '.join(netlists)}.\n\n{table(rows, specs)}"
 
     readme = Path(args.readme).read_text()
     if BEGIN not in readme or END not in readme:

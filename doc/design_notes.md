@@ -6,19 +6,20 @@ named, unless a note says otherwise.
 
 ## Boost gain A at M1's gate is 2.2, not 3.5
 
-The first cut reads |A| = 2.21 at 148 degrees at tt (ac bench, stub bias), against the plan's
-3.5. The plan took A as gm2·R2 less the coupling dividers and left out M2's output resistance.
+The first cut reads |A| = 2.28 at 148 degrees at tt (ac bench), against the plan's 3.5.
+The plan took A as gm2·R2 less the coupling dividers and left out M2's output resistance.
 At L = 0.13 um, gm2·ro2 is near 3 at 1 mA, so ro2 is about 700 ohm and R2 || ro2 is 205 ohm
 rather than 290 ohm. With the Cc1 and Cc2 dividers (0.95 and 0.9) and the boost-node pole
 (about 18 degrees of lag) this gives 2.3. The input still matches, because gm1 was set at
-5 mS with margin, and S11 is -19 dB at tt. The gain is 14.5 dB rather than 16.5 dB.
+5 mS with margin, and S11 is -18.4 dB at tt. The gain is 15.1 dB at tt rather than 16.5 dB.
 
 Not fixed yet. A longer M2 raises ro2 but adds Cgs2 on the input, and a larger R2 lowers the
 boost pole. Both trade against S11 and NF and are left for the corner work.
 
 ## Wire loads cost 1.3 dB of gain
 
-Without the WIRE LOADS section of the top level the gain at tt is 16.45 dB; with it 14.9 dB.
+With stub bias levels, the gain at tt was 16.45 dB without the WIRE LOADS section of the top
+level and 14.9 dB with it.
 The 10 fF on d1, the 15 fF on rf_out, 8 fF on the boost node and the Cc3 bottom plate account
 for most of it. The estimates stay until the blocks are drawn and extracted.
 
@@ -54,6 +55,12 @@ units of Iref to pay for it. The total at tt rose from 1.85 to 1.90 mA. The inte
 -16.4 dBm at ss_cold and -14.7 dBm at ss_hot, the gain at ss_cold rose from 13.3 to 13.5 dB,
 and NF at ss_hot rose from 6.38 to 6.44 dB. The two-tone bench is a row of the project's
 configuration at ss_cold and ss_hot, and make iip3 repeats it at -36 and -24 dBm a tone.
+
+## Power-down without the stacked switch
+
+The plan held a switch in series with R2 and RL in reserve, in case the leakage of the
+short-channel M1 and M2 broke the 1 uA target at ff_hot. The idd bench reads 0.48 uA at
+ff_hot with only the header and the clamps, so the switch is not used.
 
 ## Wide PMOS fingers in the reference mirrors
 
