@@ -2,9 +2,10 @@
 
 Each note is a design failure met while building the circuit, with its cause and its fix.
 Figures are from the schematic with estimated wire loads, through `signoff sim` at the corner
-named, unless a note says otherwise.
+named, unless a note says otherwise. Figures marked stub bias come from early runs in which
+resistor dividers at the ideal tt levels stood in for bias_ref, before it was designed.
 
-## Boost gain A at M1's gate is 2.2, not 3.5
+## Boost gain A at M1's gate is 2.3, not 3.5
 
 The first cut reads |A| = 2.28 at 148 degrees at tt (ac bench), against the plan's 3.5.
 The plan took A as gm2·R2 less the coupling dividers and left out M2's output resistance.
@@ -19,14 +20,13 @@ boost pole. Both trade against S11 and NF and are left for the corner work.
 ## Wire loads cost 1.3 dB of gain
 
 With stub bias levels, the gain at tt was 16.45 dB without the WIRE LOADS section of the top
-level and 14.9 dB with it.
-The 10 fF on d1, the 15 fF on rf_out, 8 fF on the boost node and the Cc3 bottom plate account
+level and 14.9 dB with it. The 10 fF on d1, the 15 fF on rf_out, 8 fF on the boost node and the Cc3 bottom plate account
 for most of it. The estimates stay until the blocks are drawn and extracted.
 
 ## Transient benches read the gain low under Gear integration
 
 The startup bench first read 13.09 dB at tt against 14.48 dB from the ac bench, and the
-wakeup bench 14.10 dB. Gear integration damps a 2.44 GHz tone at the steps that the
+wakeup bench 14.10 dB (stub bias levels). Gear integration damps a 2.44 GHz tone at the steps that the
 truncation-error control picks. A 0.1 ns step cap did not change the startup figure, which
 rules out the ramp step. The fix is trapezoidal integration: the wakeup bench then reads
 14.38 dB at a 20 ps cap, and the startup bench 14.40 dB with reltol 1e-5 and trtol 1, within
@@ -110,3 +110,11 @@ the start-up node and a stronger injector fixed it.
   weak inversion gives the loop a gain near 8 and leakage starts it. The planted fault
   startup_injector_open is therefore not caught and stays listed. The fault that the startup
   row catches is startup_release_open, a start-up that never turns off (5.6 dB at tt).
+- The supply current at tt is 1.90 mA against the plan's 1.8 mA, because the follower's sink
+  takes 0.42 mA rather than 0.22 mA. Over the 20 mismatch samples of the ac bench at tt
+  (make check on a clean clone, .op current) it spreads with a sigma of 0.093 mA, from 1.73
+  to 2.09 mA. The idd_active row holds the nominal figure only. The spread comes mostly from
+  the M2 replica (0.52 um², about 7 % of M2's current at one sigma). A larger replica at M2's
+  density costs branch current, so this is left for the corner work.
+- s1 sits at 0.24 V at ss_cold and 0.44 V at ff_hot (.op), above the plan's 0.2 to 0.3 V at
+  the fast corner, because vb1 follows a share of vddr.
