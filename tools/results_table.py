@@ -3,6 +3,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -18,31 +19,22 @@ def load(path):
             where = record["where"]
             sample = re.fullmatch(r"(\w+) sample \d+", where)
             key = (sample.group(1), "samples") if sample else (where, "nominal")
-            entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": set(), "values": {}})
+            entry = rows.setdefault(record["row"], {"netlist": set(), "values": {}})
             entry["values"].setdefault(key, []).append(value)
             entry["netlist"].add(record["netlist"])
     return rows
 
 
 def limits(path):
-    text = Path(path).read_text()
     found = {}
-    for block in text.split("[[spec]]")[1:]:
-        name = re.search(r'^name = "([^"]+)"', block, re.M).group(1)
-        low = re.search(r"^min = (\S+)", block, re.M)
-        high = re.search(r"^max = (\S+)", block, re.M)
-        stretch = re.search(r"^stretch = true", block, re.M)
-        unit = re.search(r'^unit = "([^"]*)"', block, re.M)
-        corners = re.search(r"^corners = \[([^\]]*)\]", block, re.M)
-        samples = re.search(r"^samples = ", block, re.M)
+    for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
         bound = " and ".join(part for part in (
-            f"≥ {low.group(1)}" if low else "", f"≤ {high.group(1)}" if high else "") if part)
-        found[name] = {
-            "bound": bound + (" (stretch)" if stretch else ""),
-            "unit": unit.group(1) if unit else "",
+            f"≥ {spec['min']}" if "min" in spec else "", f"≤ {spec['max']}" if "max" in spec else "") if part)
+        found[spec["name"]] = {
+            "bound": bound + (" (stretch)" if spec.get("stretch") else ""),
+            "unit": spec.get("unit", ""),
             # mismatch samples are run at the typical corner alone
-            "corners": (["tt"] if samples else
-                        re.findall(r'"([^"]+)"', corners.group(1)) if corners else list(CORNERS)),
+            "corners": ["tt"] if "samples" in spec else spec.get("corners", list(CORNERS)),
         }
     return found
 
