@@ -20,6 +20,10 @@ set num_threads=1
 op
 let idd_op_ma = -i(vdd)*1e3
 echo "idd_op_ma = $&idd_op_ma"
+let s1_dc = v(rf_in)
+let rf_out_dc = v(rf_out)
+echo "s1_dc = $&s1_dc"
+echo "rf_out_dc = $&rf_out_dc"
 
 ac lin 1 2.44e9 2.44e9
 let gain_db = db(v(rf_out)/v(rf_in))

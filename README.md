@@ -5,7 +5,8 @@ IHP SG13G2 sg13_lv devices. It is an inductorless common-gate stage whose gate i
 antiphase by a common-source gm-boost, so the input resistance is 1/(gm1(1+A)) and the channel
 noise of the common-gate device falls by 1+A. A constant-gm reference with a start-up circuit
 biases it, an enable path powers it down, and a source follower drives the mixer input
-(150 fF). It runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.90 mA at the typical corner.
+(150 fF). It runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.90 mA at the typical corner
+(idd row of the run below, schematic).
 
 The technique was first shown in 28 nm FD-SOI with back-gate bias at 0.6 V ("An Ultra-Low
 Power 28 nm FD-SOI Low Noise Amplifier Based on Channel Aware Receiver System Analysis",
@@ -31,17 +32,23 @@ cascode takes the extra headroom.
 |---|---|---|
 | rf_in | input | RF input, 50 ohm. It sits at 0.24 to 0.44 V DC, so a DC block is placed off chip. |
 | rf_out | output | Follower output into the mixer input (150 fF), 0.31 V DC or more. |
+
+The DC levels are the s1_dc and rf_out_dc figures of the ac bench over the four corners
+(`signoff sim` with `--samples 0`, schematic).
 | en | input | Enable at vdd levels. High is active, low is power-down. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Ground and substrate |
 
-| Cell | Contents | Current at tt |
+| Cell | Contents | Current at tt (design split) |
 |---|---|---|
 | lna_core | M1, cascode M3, M2, RL, R2, Cc1 with Rb1, Cc2 with Rb2 | M2 1.0 mA |
 | lna_tail | NMOS sink of M1's current | 0.39 mA |
 | out_buf | Cc3 with Rb3, NMOS follower and its sink | 0.42 mA |
 | bias_ref | beta multiplier at K = 8, static start-up, mirrors and replicas | 0.08 mA |
 | en_ctrl | inverters, PMOS header of bias_ref, NMOS clamps of the bias lines | leakage |
+
+The split between blocks comes from operating-point decks run on the schematic while the
+blocks were designed, which are not kept as benches. Only the total is a row.
 
 ## Results
 

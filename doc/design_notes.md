@@ -3,7 +3,10 @@
 Each note is a design failure met while building the circuit, with its cause and its fix.
 Figures are from the schematic with estimated wire loads, through `signoff sim` at the corner
 named, unless a note says otherwise. Figures marked stub bias come from early runs in which
-resistor dividers at the ideal tt levels stood in for bias_ref, before it was designed.
+resistor dividers at the ideal tt levels stood in for bias_ref, before it was designed. The
+notes on the reference's own design (fingers, replicas, start-up, line impedances and
+headroom) come from block decks run on the schematic while it was designed, which are not
+kept as benches.
 
 ## Boost gain A at M1's gate is 2.3, not 3.5
 
@@ -85,8 +88,15 @@ The first s1 level was an I·R drop under an M1 replica. It spread by 0.66 to 1.
 the corners, pushed M1 and the tail into triode at ss_hot and at ff_hot with 1.08 V, and left
 35 kohm on vb1. vb1 is now a Vgs replica plus a fixed share of (vddr - Vgs) from an rppd
 divider, which follows the source of the cascode. This also cut the wake-up time at ss_cold
-from 0.48 to 0.30 us. vbuf is made the same way, with a share of 0.65 so that rf_out stays at
-0.31 V or more at ss_cold.
+from 0.48 to 0.30 us. vbuf is made the same way.
+
+## The output level fell below 0.3 V at ss_cold
+
+After the sink was raised for the intercept, rf_out sat at 0.277 V DC at ss_cold against the
+0.3 V that the mixer input expects, because the larger sink current drops more across the
+follower. The vbuf divider share went from 0.58 to 0.65 at the same total resistance, so the
+line's impedance and wake-up are unchanged. The ac bench now reads rf_out_dc = 0.307 V at
+ss_cold and 0.424 V at tt, and the supply current rose by 7 uA.
 
 ## Slow reference start after the enable edge
 
@@ -106,8 +116,9 @@ the start-up node and a stronger injector fixed it.
 - The vb1 and vb2 lines have 8.7 and 3.1 kohm of output impedance at ss_cold, which makes
   their time constants with the core's Rb·Cc about 36 to 38 ns, over the 30 ns aimed at.
 - The start-up injector is not needed at the corners run. With its drain open, the startup
-  bench still reaches full gain at every corner, because at zero current the K = 8 pair in
-  weak inversion gives the loop a gain near 8 and leakage starts it. The planted fault
+  bench still reaches full gain at every corner and mismatch sample (faults check of make
+  check). By hand analysis, the K = 8 pair in weak inversion gives the loop a gain near 8 at
+  zero current, so leakage starts it. The planted fault
   startup_injector_open is therefore not caught and stays listed. The fault that the startup
   row catches is startup_release_open, a start-up that never turns off (5.6 dB at tt).
 - The supply current at tt is 1.90 mA against the plan's 1.8 mA, because the follower's sink
@@ -116,5 +127,5 @@ the start-up node and a stronger injector fixed it.
   to 2.09 mA. The idd_active row holds the nominal figure only. The spread comes mostly from
   the M2 replica (0.52 um², about 7 % of M2's current at one sigma). A larger replica at M2's
   density costs branch current, so this is left for the corner work.
-- s1 sits at 0.24 V at ss_cold and 0.44 V at ff_hot (.op), above the plan's 0.2 to 0.3 V at
-  the fast corner, because vb1 follows a share of vddr.
+- s1 sits at 0.24 V at ss_cold and 0.44 V at ff_hot (s1_dc of the ac bench), above the
+  plan's 0.2 to 0.3 V at the fast corner, because vb1 follows a share of vddr.
