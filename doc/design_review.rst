@@ -88,8 +88,8 @@ stand on the pending list with it.
      - serious
      - The sink was raised from 0.3 to 0.42 mA at tt and M2's mirror ratio lowered to pay
        for it, which gives -16.4 dBm at ss_cold and -14.7 dBm at ss_hot (two_tone bench,
-       schematic, in make check; design notes, on
-       the follower's intercept). The model must carry the load current when it is built.
+       schematic, in make check; design notes, on the follower's intercept). The model must
+       carry the load current when it is built.
      - The iip3_two_tone row of the project's configuration: a two-tone transient of the
        whole circuit at ss_cold and ss_hot, at least -18 dBm. make iip3 repeats it at three
        levels. The model's agreement is pending with the model.
