@@ -6,7 +6,7 @@ TT_BENCHES := ac noise sparam wakeup
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt venv test check iip3 clean
+.PHONY: all tt venv test check layout iip3 crossings mc clean
 
 all: tt
 
@@ -26,11 +26,30 @@ venv: $(VENV)/.done
 test: $(VENV)/.done
 	python -m pytest -q tests
 
+# LAYOUT
+# One Magic script a drawn block, run from the project root so that it writes into build/layout.
+DRAWN := lna_core lna_tail bias_ref
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 when its script fails, so the old GDS is removed first and its absence caught.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
 # CI
+# Every configuration in signoff/ runs whole; the limits file is included by them, not run.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: $(VENV)/.done
 	@start=$$(date +%s); status=0; \
 	python -m pytest -q tests || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	echo "make check took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
@@ -49,6 +68,16 @@ iip3: $(VENV)/.done
 	      | grep -E "^two_tone $$corner" || echo "two_tone $$corner: run failed"; \
 	  done; echo '```'; } > $(IIP3_RECORD)
 	@cat $(IIP3_RECORD)
+
+# The crossings run every bench but two_tone once at each crossing of records/crossings.toml,
+# two_tone at the cold ones, and the saturation margins on the schematic.
+crossings: $(VENV)/.done layout
+	python tools/records.py crossings
+
+# 200 fixed-seed samples of ac, sparam and idd at tt and of ac and sparam at ss_cold, and 20 of
+# two_tone at ss_cold.
+mc: $(VENV)/.done layout
+	python tools/records.py mc --samples 200 --tone-samples 20
 
 clean:
 	rm -rf build tests/cases/*/

@@ -25,12 +25,22 @@ let rf_out_dc = v(rf_out)
 echo "s1_dc = $&s1_dc"
 echo "rf_out_dc = $&rf_out_dc"
 
+* MIDBAND REFERENCE
+ac lin 1 80e6 80e6
+let gain_80m_db = db(v(rf_out)/v(rf_in))
+
 ac lin 1 2.44e9 2.44e9
 let gain_db = db(v(rf_out)/v(rf_in))
+let core_db = db(v(xdut.d1)/v(rf_in))
+let buf_db = db(v(rf_out)/v(xdut.d1))
+let drop_db = ac1.gain_80m_db - gain_db
 let boost = v(xdut.xcore.g1)/v(rf_in)
 let a_mag = mag(boost)
 let a_phase_deg = 180/pi*cph(boost)
 echo "gain_db = $&gain_db"
+echo "core_db = $&core_db"
+echo "buf_db = $&buf_db"
+echo "drop_db = $&drop_db"
 echo "a_mag = $&a_mag"
 echo "a_phase_deg = $&a_phase_deg"
 .endc

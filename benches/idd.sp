@@ -3,7 +3,8 @@ coldwake supply current, active and power-down
 .include $ROOT/benches/en_driver.spice
 
 * SUPPLY AND ENABLE
-* en is high until 1 us and falls with a 50 ps edge.
+* en is high until 1 us and falls with a 50 ps edge. The power-down current is read from
+* 34 to 39 us after the edge, because the clamped bias lines leak down for about 30 us.
 vdd vdd 0 {vdd}
 ven en_n 0 pwl(0 0 1u 0 1.00005u {vdd})
 xdrive en_n en vdd 0 en_driver
@@ -19,9 +20,9 @@ cload rf_out 0 150f
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 4u 0 2n
+tran 1n 40u 0 20n
 meas tran idd_avg avg i(vdd) from=0.7u to=0.95u
-meas tran ipd_avg avg i(vdd) from=3.5u to=4u
+meas tran ipd_avg avg i(vdd) from=35u to=40u
 let idd_ma = -idd_avg*1e3
 let ipd_ua = -ipd_avg*1e6
 echo "idd_ma = $&idd_ma"

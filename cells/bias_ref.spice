@@ -1,10 +1,10 @@
 .subckt bias_ref vddr vb1 vb2 vtail vbuf vsink vss
-.param n_boost=3.7 n_tail=1.03 n_sink=1.25 ; branch currents in units of Iref
+.param n_boost=5.8 n_tail=1.6 n_sink=1.8 ; branch currents in units of Iref
 .param wunit=8u ; PMOS mirror width for one Iref
 
 * BETA MULTIPLIER
-XPA na vp vddr vddr sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 8 um^2 keeps the 1:1 ratio within 1%
-XPB vp vp vddr vddr sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as XPA
+XPA na vp vddr vddr sg13_lv_pmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u ; 8 um^2 keeps the 1:1 ratio within 1%
+XPB vp vp vddr vddr sg13_lv_pmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u ; same as XPA
 XNA na na vss vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 2 um^2 for 3 mV pair offset, near weak inversion
 XNB1 vp na nr vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; K = 8, units placed around XNA
 XNB2 vp na nr vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as XNB1
@@ -19,7 +19,7 @@ XRREF nr vss vss rppd w=1u l=50u b=0 ; 12.9 kohm, Iref 6.5 uA at tt
 * START-UP
 * XSI pulls the mirror gate down while na sits at zero, and XSD turns it off once the reference runs.
 * XCK lifts st with vddr when the header closes, so wake-up does not wait for XSU to charge st.
-XSU st vss vddr vddr sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, 0.2 to 0.5 uA
+XSU st vss vddr vddr sg13_lv_pmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u ; weak pull-up, 0.2 to 0.5 uA
 XSD st na vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half of XNA, outsinks XSU several times over
 XSI vp st vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 13 to 36 uA, slews the mirror gate in about 10 ns
 XCK vddr st cap_cmim w=5u l=5u ; 37 fF, three times the rest of st
@@ -31,17 +31,17 @@ XPT vtail vp vddr vddr sg13_lv_pmos w={n_tail*wunit} l=1u ng=2 as={n_tail*wunit/
 XPS vsink vp vddr vddr sg13_lv_pmos w={n_sink*wunit} l=1u ng=2 as={n_sink*wunit/2*2*0.34u} ad={n_sink*wunit/2*0.38u} ps={2*(n_sink*wunit/2*2+2*0.34u)} pd={(n_sink*wunit/2+0.38u)*2} ; n units, fingers near 4 um
 
 * REPLICAS
-XR2 vb2 vb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; M2 at L 0.13, 0.52 um^2 for 5% of gm2, below M2 density for its 0.9 V Vds
-XRT vtail vtail vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail at L 0.5, 0.25 um^2 for under 5% of gm1
-XRS vsink vsink vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; sink at L 0.5, its match is not critical
+XR2 vb2 vb2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; M2 at L 0.13, 1 um^2 for its mismatch, 39 uA at tt
+XRT vtail vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail at L 0.5, 1 um^2 so the tail current spreads under 5%
+XRS vsink vsink vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink at L 1, 1 um^2 since the sink current sets the intercept
 
 * GATE LEVELS
 * Each level is a Vgs replica plus a fixed share of (vddr - Vgs), which follows the source of the
 * cascode M3. s1 then sits near the middle of the tail-to-M1 headroom window at every corner.
-XTOP1 vddr vb1 vss rppd w=0.5u l=25u b=0 ; 13 kohm, with XBOT1 sets the s1 share and 8 kohm at vb1
-XBOT1 vb1 nd1 vss rppd w=0.5u l=33u b=0 ; 17 kohm
+XTOP1 vddr vb1 vss rppd w=0.5u l=25u b=0 ; 13 kohm, with XBOT1 sets the s1 share
+XBOT1 vb1 nd1 vss rppd w=0.5u l=25u b=0 ; 13 kohm, s1 shares the headroom between M1 and the tail at ss and 85 C
 XR1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; M1 density at 22 uA
 XTOPF vddr vbuf vss rppd w=0.5u l=68u b=0 ; 35 kohm, with XBOTF sets the rf_out share
-XBOTF vbuf ndf vss rppd w=0.5u l=127u b=0 ; 65 kohm, rf_out at 0.3 V or more at ss_cold
+XBOTF vbuf ndf vss rppd w=0.5u l=156u b=0 ; 80 kohm, rf_out at 0.3 V or more at ss_cold
 XRF ndf ndf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near the follower density at 7 uA
 .ends bias_ref

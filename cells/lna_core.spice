@@ -1,13 +1,13 @@
 .subckt lna_core s1 d1 vb1 vb2 vdd vss
 
 * COMMON GATE AND CASCODE
-XM1 x g1 s1 vss sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; gm1 5 mS at the tail current
-XM3 d1 vdd x vss sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; keeps the d1 swing off Cgd1
+XM1 x g1 s1 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; gm1 5 mS at 0.43 mA, the density sets the intercept
+XM3 d1 vdd x vss sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; M1 finger width, narrow to keep its drain off d1
 XRL vdd d1 vss rppd w=2u l=5.5u b=0 ; 745 ohm, gain RL/Rin
 
 * GM BOOST
-XM2 boost g2 vss vss sg13_lv_nmos w=104u l=0.13u ng=16 as=21.71p ad=19.76p ps=123.7u pd=110.1u ; gm2 14 mS, the noise lever
-XR2 vdd boost vss rppd w=2u l=1.98u b=0 ; 290 ohm, boost pole near 5 GHz
+XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u ; gm2 12 mS at 0.82 mA, the noise lever
+XR2 vdd boost vss rppd w=2u l=3.4u b=0 ; 470 ohm, A near 2.7 with ro2, the boost pole lag trims the match
 XCC1 boost g1 cap_cmim w=26u l=26u ; 1 pF against Cgs1 keeps 0.9 of A
 XRB1 vb1 g1 vss rppd w=0.5u l=48u b=0 ; 25 kohm, 25 ns with Cc1
 
