@@ -6,7 +6,7 @@ TT_BENCHES := ac noise sparam wakeup
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt venv test check layout iip3 crossings mc clean
+.PHONY: all tt venv test check layout layout-png iip3 crossings mc clean
 
 all: tt
 
@@ -40,6 +40,11 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+# The layout pictures of doc/ need the klayout Python module, which the EDA image's interpreter
+# (PYTHON_EXE) carries and the venv does not.
+layout-png: layout
+	$${PYTHON_EXE:-python3} tools/layout_png.py $(DRAWN)
 
 # CI
 # Every configuration in signoff/ runs whole; the limits file is included by them, not run.

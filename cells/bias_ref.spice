@@ -1,5 +1,5 @@
 .subckt bias_ref vddr vb1 vb2 vtail vbuf vsink vss
-.param n_boost=5.8 n_tail=1.6 n_sink=1.8 ; branch currents in units of Iref
+.param n_boost=5.8 n_tail=3.3 n_sink=1.8 ; branch currents in units of Iref
 .param wunit=8u ; PMOS mirror width for one Iref
 
 * BETA MULTIPLIER
@@ -14,7 +14,11 @@ XNB5 vp na nr vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 XNB6 vp na nr vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as XNB1
 XNB7 vp na nr vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as XNB1
 XNB8 vp na nr vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as XNB1
-XRREF nr vss vss rppd w=1u l=50u b=0 ; 12.9 kohm, Iref 6.5 uA at tt
+* Rref is 28% rsil, whose +3100 ppm/K against rppd's +170 ppm/K makes the reference
+* resistor rise about 1000 ppm/K. The loop current then climbs less from -40 to 85 C, which
+* moves gm, match and gain margin from the hot corners to the cold ones where they are least.
+XRREF nr nrs vss rppd w=1u l=36u b=0 ; 9.4 kohm
+XRSIL nrs vss vss rsil w=0.5u l=261u b=0 ; 3.7 kohm, 13 kohm in all, Iref 6.5 uA at tt
 
 * START-UP
 * XSI pulls the mirror gate down while na sits at zero, and XSD turns it off once the reference runs.
@@ -27,12 +31,13 @@ XCK vddr st cap_cmim w=5u l=5u ; 37 fF, three times the rest of st
 * MIRRORS
 * Keep fingers under about 10 um: a single 32 um finger of sg13_lv_pmos carries a quarter of its current.
 XPB2 vb2 vp vddr vddr sg13_lv_pmos w={n_boost*wunit} l=1u ng=8 as={n_boost*wunit/8*(2*0.34u+3*0.38u)} ad={n_boost*wunit/8*0.38u*4} ps={2*(n_boost*wunit/8*5+2*0.34u+3*0.38u)} pd={(n_boost*wunit/8+0.38u)*8} ; n units, fingers near 4 um
-XPT vtail vp vddr vddr sg13_lv_pmos w={n_tail*wunit} l=1u ng=2 as={n_tail*wunit/2*2*0.34u} ad={n_tail*wunit/2*0.38u} ps={2*(n_tail*wunit/2*2+2*0.34u)} pd={(n_tail*wunit/2+0.38u)*2} ; n units, fingers near 4 um
+XPT vtail vp vddr vddr sg13_lv_pmos w={n_tail*wunit} l=1u ng=2 as={n_tail*wunit/2*2*0.34u} ad={n_tail*wunit/2*0.38u} ps={2*(n_tail*wunit/2*2+2*0.34u)} pd={(n_tail*wunit/2+0.38u)*2} ; n units, 13 um fingers read 2% low, which n_tail absorbs
 XPS vsink vp vddr vddr sg13_lv_pmos w={n_sink*wunit} l=1u ng=2 as={n_sink*wunit/2*2*0.34u} ad={n_sink*wunit/2*0.38u} ps={2*(n_sink*wunit/2*2+2*0.34u)} pd={(n_sink*wunit/2+0.38u)*2} ; n units, fingers near 4 um
 
 * REPLICAS
 XR2 vb2 vb2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; M2 at L 0.13, 1 um^2 for its mismatch, 39 uA at tt
-XRT vtail vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail at L 0.5, 1 um^2 so the tail current spreads under 5%
+XRT1 vtail vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail at L 0.5 in two units of 1 um^2, which keeps the tail spread near 4%
+XRT2 vtail vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XRT1
 XRS vsink vsink vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink at L 1, 1 um^2 since the sink current sets the intercept
 
 * GATE LEVELS

@@ -8,23 +8,19 @@ xtail rf_in vtail vss lna_tail
 xbuf d1 rf_out vbuf vsink vdd vss out_buf
 
 * WIRE LOADS
-* Estimates until each block is drawn and extracted; a drawn block loses its lines here.
-* Inner nets are reached by their flattened names (xcore.boost), which ngspice resolves.
-* The MIM bottom-plate estimates (about 0.015 fF/um^2) sit on the plate's net, since the kit's
-* cap_cmim model has none.
-cw_rf_in rf_in vss 40f ; pad route and M1, M2 sources
-cw_d1 d1 vss 10f
-cw_rf_out rf_out vss 15f
+* lna_core, lna_tail and bias_ref are drawn, and their extracted netlists carry their own
+* wiring and pins. What stays here is estimated: the routes between blocks and the pad, and the
+* inner nets of out_buf, which is not drawn. Inner nets are reached by their flattened names.
+* The MIM bottom-plate estimate sits on the plate's net, since the kit's cap_cmim model has none.
+cw_rf_in rf_in vss 25f ; pad and its route to the core and the tail
+cw_d1 d1 vss 5f ; core to follower
+cw_rf_out rf_out vss 15f ; follower source and its route to the mixer
 cw_vb1 vb1 vss 5f
 cw_vb2 vb2 vss 5f
 cw_vtail vtail vss 5f
 cw_vbuf vbuf vss 5f
 cw_vsink vsink vss 5f
 cw_vddr vddr vss 5f
-cw_core_x xcore.x vss 3f
-cw_core_boost xcore.boost vss 8f
-cw_core_g1 xcore.g1 vss 15f ; Cc1 bottom plate
-cw_core_g2 xcore.g2 vss 25f ; Cc2 bottom plate
 cw_buf_gf xbuf.gf vss 8f ; Cc3 bottom plate
 
 .ends coldwake_lna

@@ -3,7 +3,7 @@
 # resistor lengths below equal to the schematic's, or LVS fails on the sizes.
 set wunit 8.0
 set n_boost 5.8
-set n_tail 1.6
+set n_tail 3.3
 set n_sink 1.8
 
 # A script error must not leave an older GDS behind for make to find.
@@ -97,8 +97,8 @@ proc gate_strap {x y l nf} {
     rect m2 [column $x $l $nf 0] [expr {$y - 0.145}] [column $x $l $nf $nf] [expr {$y + 0.145}]
 }
 
-proc rppd {name x y l w} {
-    device $name rppd $x $y w $w l $l guard 0 bar 0
+proc resistor {name kind x y l w} {
+    device $name $kind $x $y w $w l $l guard 0 bar 0
 }
 
 # Substrate tap ring on the inner box x1 y1 x2 y2.
@@ -356,22 +356,27 @@ hwire m3 $y_top $x_su2 $trunk(vddr_w)
 via via3 $trunk(vddr_w) $y_top
 
 # RESISTORS
-# Long rppd bodies are cut into straight segments in series, joined by Metal2 at their heads.
+# Long resistor bodies are cut into straight segments in series, joined by Metal2 at their heads.
 # Each chain must keep the parity of its segment count, since its terminals sit at fixed ends.
 set rb 3.0                              ;# bottom of every body
 
-# name, length, width, segments, pitch
+# name, kind, length, width, segments, pitch, space after
+# The rsil group keeps its own EXTBlock 0.31 um clear of the rppd hints and of pSD. A merged
+# EXTBlock would put the rsil contacts under the rppd contact rule (Rppd.c) and fail it.
 set resistors {
-    xrref 50 1 2 2.0
-    xtop1 25 0.5 1 1.4
-    xbot1 25 0.5 1 1.4
-    xtopf 68 0.5 4 1.2
-    xbotf 156 0.5 6 1.2
+    xrref rppd 36 1 2 2.0 0.3
+    xrsil rsil 261 0.5 10 0.7 0.7
+    xtop1 rppd 25 0.5 1 1.4 0.3
+    xbot1 rppd 25 0.5 1 1.4 0.3
+    xtopf rppd 68 0.5 4 1.2 0.3
+    xbotf rppd 156 0.5 6 1.2 0.3
 }
 
+# The rsil contacts sit 0.04 um closer to the body than the rppd ones.
 proc head {name end} {
-    global rb piece
-    expr {$end eq "top" ? $rb + $piece($name) + 0.24 : $rb - 0.24}
+    global rb piece kind
+    set reach [expr {$kind($name) eq "rsil" ? 0.2 : 0.24}]
+    expr {$end eq "top" ? $rb + $piece($name) + $reach : $rb - $reach}
 }
 
 proc strap {xa xb y w} {
@@ -388,12 +393,11 @@ proc tap_up {x y net} {
 }
 
 set x 3.5
-set longest 0
-foreach {name total w count pitch} $resistors {
-    set piece($name) [expr {round($total / $count * 200) / 200.0}]
-    set longest [expr {max($longest, $piece($name))}]
+foreach {name type total w count pitch space} $resistors {
+    set kind($name) $type
+    set piece($name) [expr {round(double($total) / $count * 200) / 200.0}]
     for {set k 0} {$k < $count} {incr k} {
-        rppd ${name}_$k $x [expr {$rb + $piece($name) / 2.0}] $piece($name) $w
+        resistor ${name}_$k $type $x [expr {$rb + $piece($name) / 2.0}] $piece($name) $w
         set seg($name,$k) $x
         set x [expr {$x + $pitch}]
     }
@@ -401,12 +405,14 @@ foreach {name total w count pitch} $resistors {
     for {set k 0} {$k < $count - 1} {incr k} {
         strap $seg($name,$k) $seg($name,[expr {$k + 1}]) [head $name [expr {$k % 2 ? "top" : "bottom"}]] $w
     }
-    set x [expr {$x + 0.3}]
+    set x [expr {$x + $space}]
 }
 
-# XRREF: nr to vss
+# XRREF and XRSIL: nr to nrs to vss
 tap_up $seg(xrref,0) [head xrref top] nr
-tap_up $last(xrref) [head xrref top] vss
+vwire m2 $last(xrref) [head xrref top] [head xrsil top] 0.37
+hwire m2 [head xrsil top] $last(xrref) $seg(xrsil,0) 0.37
+tap_up $last(xrsil) [head xrsil top] vss
 
 # XTOP1 and XBOT1: vddr to vb1 to nd1
 strap $seg(xtop1,0) $seg(xbot1,0) [head xtop1 bottom] 0.5
@@ -450,8 +456,16 @@ proc replica {name x y w l nf} {
         gate_strap $x $gate $l $nf
     }
     via via2 $x $gate
-    set drains [expr {$nf == 1 ? 0 : 1}]
-    set sources [expr {$nf == 1 ? 1 : {0 2}}]
+    if {$nf == 1} {
+        set drains 0
+        set sources 1
+    } else {
+        set drains {}
+        set sources {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k % 2} { lappend drains $k } else { lappend sources $k }
+        }
+    }
     foreach k $drains {
         set column [column $x $l $nf $k]
         via via2 $column [expr {$y + $rise}]
@@ -462,7 +476,7 @@ proc replica {name x y w l nf} {
 }
 
 set x_rep 62.0
-foreach {name y w l nf net} [list xr2 57.0 4 0.13 2 vb2 xrt 50.5 2 0.5 1 vtail xrs 45.0 1 1 1 vsink] {
+foreach {name y w l nf net} [list xr2 57.0 4 0.13 2 vb2 xrt 50.5 2 0.5 2 vtail xrs 45.0 1 1 1 vsink] {
     lassign [replica $name $x_rep $y $w $l $nf] gate source low
     set level($net) $gate
     hwire m3 $gate $out($net) $east
@@ -490,10 +504,15 @@ port_label vsink 6 metal3 [expr {$east - 0.1}] $level(vsink)
 port_label vss 7 metal3 2.0 $track(vss)
 
 # EXTBLOCK
-# Magic writes no EXTBlock (111/0) for rppd, so one mask hint covers the whole bank.
-set bank_left [expr {$seg(xrref,0) - 0.8}]
-set bank_right [expr {$last(xbotf) + 0.55}]
+# Magic writes no EXTBlock (111/0) for rppd, so mask hints cover the rppd groups on either side
+# of the rsil group, which gets its own from Magic.
+proc hint {first last margin height} {
+    global rb
+    list [expr {$first - $margin}] [expr {$rb - 0.73}] [expr {$last + $margin}] [expr {$rb + $height + 0.73}]
+}
+set taller [expr {max($piece(xtop1), $piece(xbot1), $piece(xtopf), $piece(xbotf))}]
+set hints [concat [hint $seg(xrref,0) $last(xrref) 0.8 $piece(xrref)] [hint $seg(xtop1,0) $last(xbotf) 0.55 $taller]]
 select top cell
-property MASKHINTS_EXTBLOCK "$bank_left [expr {$rb - 0.73}] $bank_right [expr {$rb + $longest + 0.73}]"
+property MASKHINTS_EXTBLOCK $hints
 gds write build/layout/bias_ref.gds
 quit -noprompt

@@ -32,7 +32,8 @@ def rows():
     for path in (LIMITS, PROJECT):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             bench, _, figure = spec["figure"].partition(".")
-            if "samples" in spec or bench == "model":
+            # Rows held at a fixed supply or over samples are not crossing figures.
+            if "samples" in spec or "at" in spec or bench == "model":
                 continue
             found.append({"name": spec["name"], "bench": bench, "figure": figure, "min": spec.get("min"),
                           "max": spec.get("max"), "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False)})
@@ -128,7 +129,9 @@ def crossings(output):
              "The crossings join the slow and fast ends of the MOS, resistor and capacitor corners, the "
              "supply and the temperature in the combinations that the lock's four corners leave out. "
              "Each figure is the bench's own at that corner, held to the row's limit. The two-tone "
-             "bench runs at the cold crossings only.", ""]
+             "bench runs at the cold crossings only. The specification holds the supply currents at "
+             "one corner each (idd_active at tt, idd_pd at ff_hot), so their figures here show how far "
+             "each current moves over the ranges rather than a verdict on those rows.", ""]
     failed = sorted({f"{bench} {corner}" for bench in plain for corner in corners
                      if (bench, corner) not in figures} |
                     {f"two_tone {corner}" for corner in cold if ("two_tone", corner) not in figures})

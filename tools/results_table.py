@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -16,9 +15,9 @@ def load(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             value = float(record["value"])
-            where = record["where"]
-            sample = re.fullmatch(r"(\w+) sample \d+", where)
-            key = (sample.group(1), "samples") if sample else (where, "nominal")
+            # where is the corner, then any fixed condition such as vdd=1.32, then the sample
+            where = record["where"].split()
+            key = (where[0], "samples" if "sample" in where else "nominal")
             entry = rows.setdefault(record["row"], {"netlist": set(), "values": {}})
             entry["values"].setdefault(key, []).append(value)
             entry["netlist"].add(record["netlist"])
@@ -33,8 +32,8 @@ def limits(path):
         found[spec["name"]] = {
             "bound": bound + (" (stretch)" if spec.get("stretch") else ""),
             "unit": spec.get("unit", ""),
-            # mismatch samples are run at the typical corner alone
-            "corners": ["tt"] if "samples" in spec else spec.get("corners", list(CORNERS)),
+            # mismatch samples run at the typical corner unless the row names its own
+            "corners": spec.get("corners", ["tt"] if "samples" in spec else list(CORNERS)),
         }
     return found
 

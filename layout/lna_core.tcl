@@ -1,0 +1,374 @@
+# DEVICE SIZES
+# These follow cells/lna_core.spice. MOS widths are totals, and all sizes are in um.
+set gate_l 0.13
+set m1_w 32.0
+set m1_nf 4
+set m3_w 24.0
+set m3_nf 3
+set m2_w 112.0
+set m2_nf 18
+set rl_w 2.0
+set rl_l 5.5
+set r2_w 2.0
+set r2_l 3.4
+set rb1_w 0.5
+set rb1_l 48.0
+set rb2_w 0.5
+set rb2_l 23.0
+set cc1_w 26.0
+set cc1_l 26.0
+set cc2_w 36.0
+set cc2_l 36.0
+
+# LIMITS
+set segment_max 26.0   ;# longest straight rppd segment, about one capacitor side
+set cap_side_max 30.0  ;# largest cap_cmim side that the generator draws
+
+random seed 1
+drc off
+snap internal
+units microns
+cellname create lna_core
+load lna_core
+
+# DRAWING HELPERS
+proc snap {value} {
+    expr {round($value * 100.0) / 100.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+array set below {via1 m1 via2 m2 via3 m3 via4 m4 via5 m5}
+array set above {via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
+
+# Lower vias get 0.4 um pads. TopVia1 gets a 1 um Metal5 pad and TopMetal1 at its
+# 1.64 um minimum width.
+proc via {cut x y} {
+    global below above
+    if {$cut eq "via5"} {
+        rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        return
+    }
+    foreach layer [list $below($cut) $above($cut)] {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {x y cuts} {
+    foreach cut $cuts { via $cut $x $y }
+}
+
+# Generated devices are placed with the lower left of their boundary (or of their
+# drawing, without a guard ring) at the box.
+proc place {name type x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}$args doports 0
+}
+
+proc net_label {name layer x y} {
+    box values [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
+    label $name c $layer
+}
+
+proc port_label {name index layer x y} {
+    net_label $name $layer $x $y
+    select area label
+    port make $index
+    select clear
+}
+
+# GENERATOR GEOMETRY
+set rules $sg13g2::ruleset
+set pitch [expr {$gate_l + 2 * [dict get $rules gate_to_diffcont]}]
+set strip_end [expr {[dict get $rules diff_surround] + [dict get $rules contact_size] / 2.0}]
+set pad_ext [expr {[dict get $rules gate_to_polycont] + [dict get $rules poly_surround] + [dict get $rules contact_size] / 2.0}]
+set poly_ext [dict get $rules gate_extension]
+set tap_x [expr {[dict get $rules diff_spacing] + $strip_end}]
+set tap_y [expr {[dict get $rules diff_gate_space] + $strip_end}]
+set res_ring_x 0.56    ;# rppd body edge to its ring centre line
+set res_ring_y 0.99    ;# rppd body end to its ring centre line
+set res_pad_y 0.24     ;# rppd body end to its contact centre
+set ring_gap 1.0       ;# between ring centre lines of neighbouring devices
+set plate_margin 0.6   ;# cap_cmim bottom plate beyond the MIM
+set top_inset 0.8      ;# cap_cmim top plate inside the bottom plate edge
+
+set finger [snap [expr {$m1_w / $m1_nf}]]
+if {abs($m3_w / $m3_nf - $finger) > 0.01 || $m1_nf % 2} {
+    error "M1 and M3 share a diffusion row, so they need equal fingers and an even count in M1"
+}
+if {$m2_nf % 2} {
+    error "M2 needs an even finger count, with vss on both outer strips"
+}
+set m2_finger [snap [expr {$m2_w / $m2_nf}]]
+
+set rb1_units [expr {int(ceil($rb1_l / $segment_max))}]
+set rb1_seg [snap [expr {$rb1_l / $rb1_units}]]
+set rb2_units [expr {int(ceil($rb2_l / $segment_max))}]
+set rb2_seg [snap [expr {$rb2_l / $rb2_units}]]
+
+# Cc2 is split into equal square units in parallel when a side is over the generator limit.
+proc cap_units {w l limit} {
+    if {$w <= $limit && $l <= $limit} { return [list 1 $w $l] }
+    set count [expr {int(ceil($w * $l / ($limit * $limit)))}]
+    set side [snap [expr {sqrt($w * $l / $count)}]]
+    list $count $side $side
+}
+lassign [cap_units $cc1_w $cc1_l $cap_side_max] cc1_n cc1_uw cc1_ul
+lassign [cap_units $cc2_w $cc2_l $cap_side_max] cc2_n cc2_uw cc2_ul
+
+# Units sit in a row, with both plates joined across each gap. Returns the right edge.
+proc place_cap {name left bottom count w l} {
+    global plate_margin
+    set width [expr {$w + 2 * $plate_margin}]
+    set middle [expr {$bottom + ($l + 2 * $plate_margin) / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$left + $k * ($width + $plate_margin)}]
+        place ${name}_$k cap_cmim $x $bottom w $w l $l
+        if {$k == 0} { continue }
+        set gap [expr {$x - $plate_margin / 2.0}]
+        rect m5 [expr {$gap - 1.0}] [expr {$middle - 2.0}] [expr {$gap + 1.0}] [expr {$middle + 2.0}]
+        rect m6 [expr {$gap - 2.0}] [expr {$middle - 2.0}] [expr {$gap + 2.0}] [expr {$middle + 2.0}]
+    }
+    expr {$left + $count * $width + ($count - 1) * $plate_margin}
+}
+
+# BOTTOM ROW
+# Ring centre lines sit on y = 0, and the M1/M3 ring starts at x = 0.
+set nf_13 [expr {$m1_nf + $m3_nf}]
+set diff_bottom [expr {$tap_y + $pad_ext}]
+set diff_top [expr {$diff_bottom + $finger}]
+set yc13 [expr {$diff_bottom + $finger / 2.0}]
+set ring13_w [expr {$nf_13 * $pitch + 2 * $strip_end + 2 * $tap_x}]
+set ring13_h [expr {$finger + 2 * $pad_ext + 2 * $tap_y}]
+proc col13 {k} {
+    global tap_x strip_end pitch
+    expr {$tap_x + $strip_end + $k * $pitch}
+}
+
+set rl_left [expr {$ring13_w + $ring_gap}]
+set rl_x [expr {$rl_left + $rl_w / 2.0 + $res_ring_x}]
+set m2_left [expr {$rl_x + $rl_w / 2.0 + $res_ring_x + $ring_gap}]
+set ring2_w [expr {$m2_nf * $pitch + 2 * $strip_end + 2 * $tap_x}]
+set m2_diff_bottom 0.5   ;# keeps the ring's pSD 0.3 um off the gates (pSD.j)
+set m2_diff_top [expr {$m2_diff_bottom + $m2_finger}]
+set ring2_h [expr {$m2_diff_top + $pad_ext + $tap_y}]
+proc col2 {k} {
+    global m2_left tap_x strip_end pitch
+    expr {$m2_left + $tap_x + $strip_end + $k * $pitch}
+}
+set r2_left [expr {$m2_left + $ring2_w + $ring_gap}]
+set r2_x [expr {$r2_left + $r2_w / 2.0 + $res_ring_x}]
+set row_right [expr {$r2_x + $r2_w / 2.0 + $res_ring_x}]
+
+# rppd contacts, with the ring on y = 0
+set pad_low [expr {$res_ring_y - $res_pad_y}]
+set rl_pad_high [expr {$pad_low + $rl_l + 2 * $res_pad_y}]
+set r2_pad_high [expr {$pad_low + $r2_l + 2 * $res_pad_y}]
+
+# DEVICES
+# M1 takes its gate contacts on top and M3 on the bottom, so the two gate straps never
+# meet. M3 overlaps M1 by one strip, which makes M1's last drain and M3's first source
+# one x diffusion.
+place xm1 sg13_lv_nmos $tap_x [expr {$diff_bottom - $poly_ext}] \
+    w $finger l $gate_l nf $m1_nf guard 0 topc 1 botc 0 conn_gates 1
+place xm3 sg13_lv_nmos [expr {$tap_x + $m1_nf * $pitch}] [expr {$diff_bottom - $pad_ext}] \
+    w $finger l $gate_l nf $m3_nf guard 0 topc 0 botc 1 conn_gates 1
+box values 0um 0um ${ring13_w}um ${ring13_h}um
+sg13g2::subconn_guard_draw
+
+place xrl rppd $rl_left 0 w $rl_w l $rl_l bar 0
+# M2's even strips are its sources, tied to the ring on Metal1 without vias. The
+# generator's own ring comes within 0.22 um of the gates where there is no gate contact,
+# so M2 gets a ring drawn here.
+place xm2 sg13_lv_nmos [expr {$m2_left + $tap_x}] [expr {$m2_diff_bottom - $poly_ext}] \
+    w $m2_finger l $gate_l nf $m2_nf guard 0 topc 1 botc 0 conn_gates 1 viadrn 0
+box values ${m2_left}um 0um [expr {$m2_left + $ring2_w}]um ${ring2_h}um
+sg13g2::subconn_guard_draw
+place xr2 rppd $r2_left 0 w $r2_w l $r2_l bar 0
+
+# TOP ROW
+set row_top [expr {max($ring13_h, $ring2_h, $rl_l + 2 * $res_ring_y, $r2_l + 2 * $res_ring_y)}]
+set y_g2 [expr {$row_top + 1.2}]
+set y_g1 [expr {$y_g2 + 1.4}]
+set y_boost [expr {$y_g1 + 1.4}]
+set y_cap [expr {$y_boost + 1.8}]
+
+# Cc2 has its top plate on s1 and its bottom plate on g2. The bottom plate's substrate
+# capacitance then sits beside Cgs2 in the Cc2 divider instead of on the input match.
+set x_s1 -1.6
+set cc2_left [expr {$x_s1 - 0.82 - $top_inset}]
+set cc2_right [place_cap xcc2 $cc2_left $y_cap $cc2_n $cc2_uw $cc2_ul]
+
+set res_ring_w [expr {$rb2_w + 2 * $res_ring_x}]
+set rb2_left [expr {$cc2_right + 1.0}]
+set rb2_x {}
+set rb1_x {}
+for {set k 0} {$k < $rb2_units} {incr k} {
+    set left [expr {$rb2_left + $k * ($res_ring_w + $ring_gap)}]
+    place xrb2_$k rppd $left $y_cap w $rb2_w l $rb2_seg bar 0
+    lappend rb2_x [expr {$left + $res_ring_w / 2.0}]
+}
+set rb1_left [expr {$rb2_left + $rb2_units * ($res_ring_w + $ring_gap)}]
+for {set k 0} {$k < $rb1_units} {incr k} {
+    set left [expr {$rb1_left + $k * ($res_ring_w + $ring_gap)}]
+    place xrb1_$k rppd $left $y_cap w $rb1_w l $rb1_seg bar 0
+    lappend rb1_x [expr {$left + $res_ring_w / 2.0}]
+}
+set rb_right [expr {$rb1_left + $rb1_units * ($res_ring_w + $ring_gap) - $ring_gap}]
+# Cc1 has its top plate on boost and its bottom plate on g1, where the plate load only
+# trims the Cc1 to Cgs1 divider and stays off the boost pole.
+set cc1_left [expr {$rb_right + 2.0}]
+set cc1_right [place_cap xcc1 $cc1_left $y_cap $cc1_n $cc1_uw $cc1_ul]
+
+# VSS
+# One Metal1 line joins the bottom of every ring.
+hwire m1 0 0 $row_right 0.16
+for {set k 0} {$k <= $m2_nf} {incr k 2} {
+    rect m1 [expr {[col2 $k] - 0.13}] 0 [expr {[col2 $k] + 0.13}] [expr {$m2_diff_bottom + 0.2}]
+}
+
+# X, S1 AND D1 STRAPS
+set y_x $yc13
+set y_s1 [expr {$yc13 - 1.6}]
+set y_d1 [expr {min($rl_pad_high, $diff_top - 0.6)}]
+for {set k 0} {$k <= $nf_13} {incr k} {
+    set net [expr {$k % 2 == 0 ? "x" : ($k < $m1_nf ? "s1" : "d1")}]
+    via via2 [col13 $k] [set y_$net]
+}
+hwire m3 $y_x [col13 0] [col13 [expr {$nf_13 - 1}]]
+hwire m3 $y_s1 $x_s1 [col13 [expr {$m1_nf - 1}]]
+hwire m3 $y_d1 [col13 [expr {$m1_nf + 1}]] $rl_x
+vwire m3 $rl_x $y_d1 $rl_pad_high
+via via2 $rl_x $rl_pad_high
+rect m2 [expr {$rl_x - 0.4}] [expr {$rl_pad_high - 0.2}] [expr {$rl_x + 0.4}] [expr {$rl_pad_high + 0.2}]
+
+# S1 TO CC2 TOP PLATE
+# TopMetal1 comes down from the top plate to the stack beside M1.
+stack $x_s1 $y_s1 {via3 via4}
+via via5 $x_s1 [expr {$y_s1 + 0.6}]
+vwire m6 $x_s1 [expr {$y_s1 + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
+
+# VDD
+set y_vdd -0.9
+set m3_gate_x [expr {([col13 $m1_nf] + [col13 $nf_13]) / 2.0}]
+vwire m2 $m3_gate_x [expr {$diff_bottom - 0.27}] $y_vdd
+vwire m2 $rl_x $pad_low $y_vdd 0.6
+vwire m2 $r2_x $pad_low $y_vdd 0.6
+hwire m2 $y_vdd $m3_gate_x $r2_x 0.4
+
+# BOOST
+# The boost stack rises into Cc1's top plate just inside the g1 tab, to keep boost short.
+set x_g1 [expr {$cc1_left + 2.0}]
+set x_boost [expr {$x_g1 + 3.0}]
+set y_b [expr {min($r2_pad_high, $m2_diff_top - 0.6)}]
+for {set k 1} {$k < $m2_nf} {incr k 2} {
+    via via2 [col2 $k] $y_b
+}
+hwire m3 $y_b [col2 1] $r2_x
+vwire m3 $r2_x $y_b $r2_pad_high
+via via2 $r2_x $r2_pad_high
+vwire m2 $r2_x $r2_pad_high $y_boost 0.4
+stack $r2_x $y_boost {via2 via3}
+hwire m4 $y_boost $r2_x $x_boost
+via via4 $x_boost $y_boost
+via via5 $x_boost [expr {$y_boost + 0.6}]
+vwire m6 $x_boost [expr {$y_boost + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
+
+# G1
+set m1_gate_x [col13 [expr {$m1_nf / 2.0}]]
+rect m2 [col13 0] [expr {$diff_top + 0.12}] [col13 $m1_nf] [expr {$diff_top + 0.52}]
+via via2 $m1_gate_x [expr {$diff_top + 0.32}]
+vwire m3 $m1_gate_x [expr {$diff_top + 0.32}] $y_g1
+via via3 $m1_gate_x $y_g1
+hwire m4 $y_g1 $m1_gate_x $x_g1
+via via4 $x_g1 $y_g1
+vwire m5 $x_g1 $y_g1 [expr {$y_cap + 0.5}] 1.0
+
+# Rb1 segments in series, the last one on Cc1's bottom plate beside its top end.
+set rb_pad_low [expr {$y_cap + $pad_low}]
+set rb1_pad_high [expr {$rb_pad_low + $rb1_seg + 2 * $res_pad_y}]
+for {set k 0} {$k < $rb1_units} {incr k} {
+    foreach y [list $rb_pad_low $rb1_pad_high] {
+        rect m2 [expr {[lindex $rb1_x $k] - 0.18}] [expr {$y - 0.3}] [expr {[lindex $rb1_x $k] + 0.18}] [expr {$y + 0.3}]
+    }
+    if {$k == 0} { continue }
+    set y [expr {($k + $rb1_units) % 2 == 1 ? $rb_pad_low : $rb1_pad_high}]
+    hwire m2 $y [lindex $rb1_x [expr {$k - 1}]] [lindex $rb1_x $k]
+}
+set rb1_start [expr {$rb1_units % 2 == 0 ? $rb1_pad_high : $rb_pad_low}]
+set x_g1_top [expr {$cc1_left - 1.0}]
+hwire m2 $rb1_pad_high [lindex $rb1_x end] $x_g1_top
+stack $x_g1_top $rb1_pad_high {via2 via3 via4}
+hwire m5 $rb1_pad_high $x_g1_top [expr {$cc1_left + 0.3}] 1.0
+
+# G2
+set m2_gate_x [col2 [expr {$m2_nf / 2.0}]]
+rect m2 [col2 0] [expr {$m2_diff_top + 0.12}] [col2 $m2_nf] [expr {$m2_diff_top + 0.52}]
+via via2 $m2_gate_x [expr {$m2_diff_top + 0.32}]
+vwire m3 $m2_gate_x [expr {$m2_diff_top + 0.32}] $y_g2
+set rb2_pad_high [expr {$rb_pad_low + $rb2_seg + 2 * $res_pad_y}]
+set x_g2 [expr {$cc2_right - 2.0}]
+hwire m3 $y_g2 $m2_gate_x [lindex $rb2_x end]
+stack $x_g2 $y_g2 {via3 via4}
+vwire m5 $x_g2 $y_g2 [expr {$y_cap + 0.5}] 1.0
+for {set k 0} {$k < $rb2_units} {incr k} {
+    foreach y [list $rb_pad_low $rb2_pad_high] {
+        rect m2 [expr {[lindex $rb2_x $k] - 0.18}] [expr {$y - 0.3}] [expr {[lindex $rb2_x $k] + 0.18}] [expr {$y + 0.3}]
+    }
+    if {$k == 0} { continue }
+    set y [expr {($k + $rb2_units) % 2 == 1 ? $rb2_pad_high : $rb_pad_low}]
+    hwire m2 $y [lindex $rb2_x [expr {$k - 1}]] [lindex $rb2_x $k]
+}
+vwire m2 [lindex $rb2_x end] $rb_pad_low $y_g2
+via via2 [lindex $rb2_x end] $y_g2
+set rb2_start [expr {$rb2_units % 2 == 1 ? $rb2_pad_high : $rb_pad_low}]
+
+# EXTBLOCK
+# Magic writes no EXTBlock (111/0) for rppd, so each resistor gets a mask hint.
+set hints {}
+proc res_hint {x bottom w l} {
+    global hints res_ring_y
+    set y0 [expr {$bottom + $res_ring_y - 0.43 - 0.18}]
+    set y1 [expr {$bottom + $res_ring_y + $l + 0.43 + 0.18}]
+    lappend hints [expr {$x - $w / 2.0 - 0.18}] $y0 [expr {$x + $w / 2.0 + 0.18}] $y1
+}
+res_hint $rl_x 0 $rl_w $rl_l
+res_hint $r2_x 0 $r2_w $r2_l
+foreach x $rb2_x { res_hint $x $y_cap $rb2_w $rb2_seg }
+foreach x $rb1_x { res_hint $x $y_cap $rb1_w $rb1_seg }
+
+# NET LABELS
+net_label x metal3 [col13 0] $y_x
+net_label g1 metal4 [expr {($m1_gate_x + $x_g1) / 2.0}] $y_g1
+net_label g2 metal3 [expr {($m2_gate_x + $x_g2) / 2.0}] $y_g2
+net_label boost metal4 [expr {($r2_x + $x_boost) / 2.0}] $y_boost
+
+# PORTS
+port_label s1 1 metal3 $x_s1 $y_s1
+port_label d1 2 metal3 $rl_x $y_d1
+port_label vb1 3 metal2 [lindex $rb1_x 0] $rb1_start
+port_label vb2 4 metal2 [lindex $rb2_x 0] $rb2_start
+port_label vdd 5 metal2 $m3_gate_x $y_vdd
+port_label vss 6 metal1 [expr {$row_right / 2.0}] 0
+
+select top cell
+property MASKHINTS_EXTBLOCK $hints
+file mkdir build/layout
+gds write build/layout/lna_core.gds
+quit -noprompt
