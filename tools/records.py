@@ -121,8 +121,8 @@ def crossings(output):
     figures.update(tone)
     everywhere = list(LOCK_CORNERS) + corners
     margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom", ["--schematic"])
-    power_down, _ = simulate(CROSSINGS, ["pd_op"], [c for c in everywhere if c.startswith("ff")],
-                             out / "pd_op")
+    fast = [corner for corner in everywhere if corner.startswith("ff")]
+    power_down, _ = simulate(CROSSINGS, ["pd_op", "idd"], fast, out / "pd_op")
     lines = ["# Crossings record", "",
              header("make crossings", netlist_note()) + " The headroom table is from the schematic "
              "(signoff sim --schematic), because it reads device operating points.", "",
@@ -161,18 +161,21 @@ def crossings(output):
                 text += " **short**"
             entries.append(text)
         lines.append(f"| {corner} | " + " | ".join(entries) + " |")
+    lines += ["", "## DC levels", "",
+              "Operating point of the ac bench at each crossing, in V. The lock's corners are in the "
+              "CI run.", "", "| Corner | s1 | rf_out |", "|---|---|---|"]
+    for corner in corners:
+        values = figures.get(("ac", corner))
+        lines.append(f"| {corner} | {cell(values, 's1_dc')} | {cell(values, 'rf_out_dc')} |")
     lines += ["", "## Supply current", "",
               "Active current from the idd bench's transient, and the power-down current from its "
               "window 34 to 39 us after the falling enable edge beside the power-down operating point "
-              "(pd_op bench), at the fast crossings.", "",
+              "(pd_op bench) at the fast corners.", "",
               "| Corner | idd_ma | ipd_ua | ipd_op_ua |", "|---|---|---|---|"]
-    for corner in corners:
-        values = figures.get(("idd", corner))
-        lines.append(f"| {corner} | {cell(values, 'idd_ma')} | {cell(values, 'ipd_ua')} | "
-                     f"{cell(power_down.get(('pd_op', corner)), 'ipd_op_ua') if corner.startswith('ff') else 'not run'} |")
-    lines += ["", "The lock's fast corner:", "",
-              f"| ff_hot | pd_op | {cell(power_down.get(('pd_op', 'ff_hot')), 'ipd_op_ua')} uA |",
-              "|---|---|---|"]
+    for corner in ["ff_hot"] + corners:
+        values = figures.get(("idd", corner)) or power_down.get(("idd", corner))
+        operating = cell(power_down.get(("pd_op", corner)), "ipd_op_ua") if corner in fast else "not run"
+        lines.append(f"| {corner} | {cell(values, 'idd_ma')} | {cell(values, 'ipd_ua')} | {operating} |")
     lines += ["", "## Runs that failed", ""]
     lines += [f"- {item}" for item in failed] if failed else ["None."]
     output.write_text("\n".join(lines) + "\n")
@@ -201,9 +204,11 @@ def mismatch(output, samples, tone_samples):
             if "samples" in spec:
                 specs[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
                                        "unit": spec.get("unit", ""), "stretch": False,
-                                       "bench": spec["figure"].split(".")[0]}
-    runs = [("tt", ["ac", "sparam", "idd"], samples), ("ss_cold", ["ac", "sparam"], samples),
-            ("ss_cold", ["two_tone"], tone_samples)]
+                                       "bench": spec["figure"].split(".")[0], "figure": spec["figure"]}
+    runs = [("tt", "tt", ["ac", "sparam", "idd"], samples, []),
+            ("tt", "tt at 1.32 V", ["idd"], samples, ["--at", "vdd=1.32"]),
+            ("ss_cold", "ss_cold", ["ac", "sparam"], samples, []),
+            ("ss_cold", "ss_cold", ["two_tone"], tone_samples, [])]
     lines = ["# Mismatch record", "",
              header("make mc", netlist_note()) + " Each sample is one fixed-seed draw of the "
              "command's mismatch models. A row is listed under the corner where its samples ran, "
@@ -211,18 +216,21 @@ def mismatch(output, samples, tone_samples):
              "| Corner | Row | Limit | Unit | Samples | Mean | Sigma | Mean + 3 sigma | Worst | Outside |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
-    for number, (corner, benches, count) in enumerate(runs):
+    for number, (corner, label, benches, count, extra) in enumerate(runs):
         folder = ROOT / f"build/records/mismatch/run{number}"
-        _, run = simulate(MISMATCH, benches, [corner], folder, ["--samples", str(count)])
+        _, run = simulate(MISMATCH, benches, [corner], folder, ["--samples", str(count), *extra])
         if run.returncode not in (0, 1):
-            failed.append(f"signoff sim of {' '.join(benches)} at {corner} exited with {run.returncode}")
+            failed.append(f"signoff sim of {' '.join(benches)} at {label} exited with {run.returncode}")
         values = sample_values(folder)
+        listed = set()
         for name, spec in specs.items():
-            if spec["bench"] not in benches:
+            # rows that hold the same figure over the same samples are listed once
+            if spec["bench"] not in benches or spec["figure"] in listed:
                 continue
+            listed.add(spec["figure"])
             found = values.get(name, [])
             if len(found) != count:
-                failed.append(f"{name} at {corner}: {len(found)} of {count} samples gave a value")
+                failed.append(f"{name} at {label}: {len(found)} of {count} samples gave a value")
             if len(found) < 2:
                 continue
             mean = statistics.fmean(found)
@@ -231,7 +239,7 @@ def mismatch(output, samples, tone_samples):
             worst = min(found) if low else max(found)
             three = mean - 3 * sigma if low else mean + 3 * sigma
             outside = sum(not meets(spec, value) for value in found)
-            lines.append(f"| {corner} | {name} | {bound(spec)} | {spec['unit']} | {len(found)} | "
+            lines.append(f"| {label} | {name} | {bound(spec)} | {spec['unit']} | {len(found)} | "
                          f"{mean:.4g} | {sigma:.3g} | {three:.4g} | {worst:.4g} | {outside} |")
     lines += ["", "Mean + 3 sigma is mean - 3 sigma for a row with a lower limit.", "",
               "## Runs that failed", ""]

@@ -1,8 +1,10 @@
 # Design notes
 
 Each note is a design failure met while building the circuit, with its cause and its fix.
-Figures are from the schematic with estimated wire loads, through `signoff sim` at the corner
-named, unless a note says otherwise. Figures marked stub bias come from early runs in which
+Figures in the notes before the first drawn block are from the schematic with estimated wire
+loads, through `signoff sim` at the corner named, unless a note says otherwise. Later notes
+say where their figures come from, and "extracted" there means lna_core, lna_tail and
+bias_ref from their layouts with the other blocks as schematics, at commit 309a1b2. Figures marked stub bias come from early runs in which
 resistor dividers at the ideal tt levels stood in for bias_ref, before it was designed. The
 notes on the reference's own design (fingers, replicas, start-up, line impedances and
 headroom) come from block decks run on the schematic while it was designed, which are not
@@ -68,7 +70,11 @@ ff_hot with only the header and the clamps, so the switch is not used.
 ## Wide PMOS fingers in the reference mirrors
 
 A single 32 um finger of sg13_lv_pmos in a first mirror draft gave 8 uA instead of 40 uA.
-Every mirror device now uses fingers of about 4 um.
+Every mirror device now uses fingers of about 4 to 8 um. The effect came back when the tail
+mirror was scaled to 6.4 units on its two fingers (25.6 um each): the supply current fell from
+1.81 to 1.56 mA at tt (ac bench, extracted). XPT now runs 3.3 units on 13 um fingers, which
+read 2% low against 6.4 um fingers (operating-point decks at ss_cold and tt, schematic), and
+n_tail absorbs it.
 
 ## Narrow replicas read high
 
@@ -103,29 +109,99 @@ ss_cold and 0.424 V at tt, and the supply current rose by 7 uA.
 The reference took about 40 ns to start after en rose. A 37 fF kick capacitor from vddr to
 the start-up node and a stronger injector fixed it.
 
+## The gain sat on the slope of a 2 GHz response
+
+The first circuit gave 19.5 dB at 80 MHz and 15.1 dB at 2.44 GHz at tt, and 12.9 dB at the fs
+crossing at -40 C and 1.08 V. The d1 node carried about 85 fF against RL, a pole near 2.5 GHz.
+M3's drain and gate overlap (22 fF at 36 um) and the follower's gate through Cc3 (about 40 fF
+at 60 um) were its largest parts (operating-point capacitances, schematic). We halved M3 to
+24 um on M1's finger width, narrowed the follower to 48 um, and raised R2 from 290 to 470 ohm,
+which lifts A from 2.3 to 2.7 at tt on the schematic.
+
+Extracted, the gain is 16.4 dB at tt, 14.1 dB at ss_cold, 14.2 dB at ss_hot and 17.4 dB at
+ff_hot (signoff sim of the ac bench), and 14.3 dB at the worst crossing (ss_hot_bcs, crossings
+record). The d1 pole itself did not move much, because the midband gain rose with it. The ac
+bench now prints core_db, buf_db and drop_db, and the drop from 80 MHz to 2.44 GHz is still
+5.0 dB at tt and 6.3 dB at ss_cold.
+
+## Raising the gain cost the intercept
+
+With the gain 1.6 dB higher, the two-tone intercept at ss_cold fell from -16.45 to -19.2 dBm
+(two_tone bench, schematic). A copy of the bench that saves every node put the third-order
+products at -35.7 dBc on rf_in, -26.6 dBc on d1 and -21.6 dBc on rf_out. Both the core and the
+follower had grown worse. M1 sees (1+A) times the input across its gate at a low current
+density, and the follower carries the 150 fF load current on 0.27 mA at ss_cold. A larger sink
+alone gave 0.9 dB for 0.13 mA.
+
+We made M1 denser (32 um at 0.44 mA), took A back to 2.7, and raised the sink to 0.48 mA at tt,
+paid for by M2 (0.82 mA instead of 1.0 mA). Extracted, the intercept is -17.0 dBm at ss_cold
+and -15.3 dBm at ss_hot (two_tone bench), and -15.5 to -16.7 dBm at the cold crossings
+(crossings record). The mismatch record gives its spread.
+
+## The reference current was too PTAT for the cold corners
+
+After extraction, S11 at ss_cold had the least margin of any row (-12.2 dB, Rin near 82 ohm
+at the port), while ss_hot read -14.4 dB. The beta multiplier's current rises with
+temperature, so gm1 and gm2 are low at -40 C. Rref now takes 28% of its value in rsil, whose
++3100 ppm/K against rppd's +170 ppm/K gives the reference resistor about +1000 ppm/K. Extracted,
+S11 is -12.8 dB at ss_cold and -13.4 dB at ss_hot, and the gain at ss_cold rose from 13.7 to
+14.1 dB, while ss_hot fell from 14.6 to 14.2 dB (signoff sim of the ac and sparam benches).
+Both resistors move together over the resistor corners (rppd by 10% and rsil by 14%), so the
+match still follows resistance rather than MOS process.
+
+## The tail replica set the gain spread at ss_cold
+
+Over 100 mismatch samples at ss_cold the first circuit reached 11.30 dB of gain and -9.80 dB of
+S11, and the gain followed the tail current. With an offset source of 3 mV in series with a
+gate (operating-point decks at ss_cold, schematic), the tail current moves 4.6% for the tail
+replica, 3.9% for XNA and 2.1% for XPA. The tail replica is now two 2u/0.5u units (2 um²),
+and the M2 and sink replicas are 1 um² each. Extracted, 100 samples at ss_cold give 12.58 to
+15.20 dB of gain (sigma 0.54 dB) and S11 of -14.7 to -10.6 dB (signoff sim, seeds 1 to 100).
+
+A single 4 um replica instead of two 2 um units took 0.6 dB off the gain at ss_cold, because a
+narrow replica reads high against the tail's 6 um fingers and by a different amount when cold
+(note above), so the units stay 2 um wide.
+
+## The extraction lowered A
+
+The boost node carries 25 fF in the extracted core against the 8 fF estimate, most of it in
+M2's drain and Cc1's plate rather than on the line between them. A at tt fell from 2.69 to 2.45
+and its lag grew by 5 degrees. That cost 0.7 dB of gain at tt and 1.6 dB of S11 margin at
+ss_cold (ac and sparam benches, schematic against extracted).
+
+## Power-down current read before it settled
+
+The idd bench averaged from 2.5 to 3 us after the falling edge and read 0.48 uA at ff_hot
+against 0.55 uA at the power-down operating point. The clamped bias lines leak down for about
+30 us (a 200 us transient at ff_hot, schematic). The window is now 34 to 39 us after the edge,
+and the bench agrees with the operating point of the pd_op bench to 0.1% at the fast crossing
+ff_hot_1v08 (crossings record).
+
 ## Open items
 
-- The beta multiplier is PTAT, so Iref at ss_cold is 0.61 times tt and gm1 and gm2 fall
-  about 12 % more than the resistor corner explains. The gain at ss_cold is 13.5 dB, 1.5 dB
-  above the limit before extraction.
-- At ss_hot (1.08 V, 85 C) the tail and M1 cannot both hold 50 mV above Vdsat. The tail has
-  about 2 mV and M1 50 mV. At ff_hot M3 has 18 mV. Every row still passes there.
-- Wake-up is set by the core's own coupling rather than the bias lines. s1 rising through
-  Cc2 lifts g2 about 30 mV too high, which gives a 0.95 dB overshoot at 0.4 us after the edge.
-  The wake-up time is 0.30 us at ss_cold against the 1 us limit.
-- The vb1 and vb2 lines have 8.7 and 3.1 kohm of output impedance at ss_cold, which makes
-  their time constants with the core's Rb·Cc about 36 to 38 ns, over the 30 ns aimed at.
+- Headroom at 85 C. The cascode's gate sits at vdd, so x sits at vdd - Vgs3. At ss and 85 C
+  Vgs3 is large and leaves the tail 33 mV over Vdsat at ss_hot and 12 mV at ss_hot_bcs, where
+  M1 has 41 mV. At ff and 85 C the M1 current is 0.62 mA and RL's drop takes M3's Vds, so M3
+  is 34 mV into triode at ff_hot (crossings record, schematic). What the stack lacks at both
+  ends together is about 0.1 V, and no width moves it without taking it from the other end. A
+  cascode gate bias that follows s1 would give M3 the spare at the fast corners. It changes
+  the topology and is left open. Every row still passes at those corners.
+- Supply current at 1.32 V. Extracted, the current is 1.81 mA at tt, 1.97 mA at 1.32 V and
+  2.16 mA at 1.32 V and 85 C (crossings record). M2's current rises with its drain voltage
+  while its replica sits at 0.47 V. The project's row holds the nominal 1.32 V figure. Over
+  mismatch about half of the samples at 1.32 V pass 2 mA (a review run of 20 schematic
+  samples put 11 of 20 over). A replica held at M2's drain level is a topology change and is
+  left open.
+- The noise figure at ss_hot is 6.9 dB extracted, inside the 7.5 dB row but over the 6.5 dB
+  stretch row, because M2's current fell to 0.82 mA and the extraction lowered A.
+- rf_out sits at 0.30 to 0.55 V DC over the corners and crossings, with 0.2995 V at ss_cold with
+  bcs passives (crossings record). The mixer input is specified here from 0.30 V.
 - The start-up injector is not needed at the corners run. With its drain open, the startup
-  bench still reaches full gain at every corner and mismatch sample (faults check of make
-  check). By hand analysis, the K = 8 pair in weak inversion gives the loop a gain near 8 at
-  zero current, so leakage starts it. The planted fault
-  startup_injector_open is therefore not caught and stays listed. The fault that the startup
-  row catches is startup_release_open, a start-up that never turns off (5.6 dB at tt).
-- The supply current at tt is 1.90 mA against the plan's 1.8 mA, because the follower's sink
-  takes 0.42 mA rather than 0.22 mA. Over the 20 mismatch samples of the ac bench at tt
-  (make check on a clean clone, .op current) it spreads with a sigma of 0.093 mA, from 1.73
-  to 2.09 mA. The idd_active row holds the nominal figure only. The spread comes mostly from
-  the M2 replica (0.52 um², about 7 % of M2's current at one sigma). A larger replica at M2's
-  density costs branch current, so this is left for the corner work.
-- s1 sits at 0.24 V at ss_cold and 0.44 V at ff_hot (s1_dc of the ac bench), above the
-  plan's 0.2 to 0.3 V at the fast corner, because vb1 follows a share of vddr.
+  bench still reaches full gain at every corner and mismatch sample, and the wake-up time at
+  ss_cold only grows from 0.32 to 0.47 us (wakeup bench, schematic reference). By hand
+  analysis, the K = 8 pair in weak inversion gives the loop a gain near 8 at zero current, so
+  leakage starts it. The planted fault startup_injector_open is therefore not caught by the
+  startup row or by the wake_up row, and both entries stay listed. The fault that the startup
+  row catches is startup_release_open, a start-up that never turns off.
+- Wake-up is set by the core's own coupling rather than the bias lines, and is 0.32 us at
+  ss_cold against the 1 us limit.
