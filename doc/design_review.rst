@@ -93,3 +93,148 @@ stand on the pending list with it.
      - The iip3_two_tone row of the project's configuration: a two-tone transient of the
        whole circuit at ss_cold and ss_hot, at least -18 dBm. make iip3 repeats it at three
        levels. The model's agreement is pending with the model.
+
+Review of the whole circuit
+---------------------------
+
+The first whole circuit (all blocks as schematics with estimated wire loads) was reviewed by
+reading its netlists and running single benches at the corners and at crossings of the
+specification's ranges, and a second reviewer ran operating points, crossings and mismatch
+samples at the slow cold corner. Cases R1 to R5 come from the first and R6 to R10 from the
+second. Figures in the fix column are extracted (lna_core, lna_tail and bias_ref from their
+layouts) unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The gain at 2.44 GHz sits on the slope of a 2 GHz response. The d1 node carries about
+       85 fF against RL, and the fs crossing at -40 C and 1.08 V reads 12.9 dB on the
+       schematic.
+     - serious
+     - M3 halved to 24 um, the follower narrowed to 48 um, R2 raised to 470 ohm, M1 made
+       denser. The gain is 14.1 dB at ss_cold and 14.3 dB at the worst crossing (ss_hot_bcs).
+       The drop from 80 MHz is still 5.0 dB at tt, because the midband gain rose with it.
+     - The gain row at every corner. The ac bench prints core_db, buf_db and drop_db. The
+       crossings record (make crossings) holds every crossing.
+   * - R2
+     - Headroom at 1.08 V: the tail has 2 mV over Vdsat at ss_hot and M3 18 mV at ff_hot.
+     - serious
+     - Partly fixed. s1 was moved to share the margin, and the tail widened to 72 um. The
+       tail still has 33 mV at ss_hot and 12 mV at ss_hot_bcs, and M3 is 34 mV into triode
+       at ff_hot, because the cascode's gate at vdd pins x to vdd - Vgs3. A cascode bias that
+       follows s1 would fix it and changes the topology. Open, on the pending list.
+     - The headroom table of the crossings record (headroom bench, schematic), at every
+       corner and crossing.
+   * - R3
+     - The supply current spreads with a sigma of 0.093 mA at tt, worst 2.09 mA in 20
+       samples, mostly from the 0.52 um² M2 replica.
+     - minor
+     - The M2 replica is 1 um². The mismatch record gives the distribution over 200 samples
+       at tt and at 1.32 V.
+     - The mismatch record (make mc).
+   * - R4
+     - The injector-open start-up fault is not caught by the startup row.
+     - minor
+     - The same patch is aimed at the wake_up row at ss_cold too. With the injector open the
+       wake-up time only grows from 0.32 to 0.47 us, so neither row catches it. Both entries
+       stay listed misses. The design was not weakened.
+     - The faults check of signoff/coldwake.toml (startup_injector_open and
+       startup_injector_open_wake).
+   * - R5
+     - The README's port table is split, and the ideal 10 pF DC block under every port
+       figure is not stated.
+     - minor
+     - The table is whole and the block is stated beside it, with the effect of a 1 nF
+       block at tt.
+     - The README's port table.
+   * - R6
+     - Gain and S11 fail over mismatch at ss_cold: 100 samples reach 11.30 dB and -9.80 dB,
+       because the 0.25 um² tail replica spreads the tail current by 11%.
+     - serious
+     - The tail replica is two 2u/0.5u units (2 um²), and the M2 and sink replicas are
+       1 um². Over 200 samples at ss_cold the gain reaches 12.58 dB (sigma 0.54 dB) and S11
+       -10.64 dB.
+     - The gain_mismatch_ss_cold and s11_mismatch_ss_cold rows of the project (20 samples at
+       ss_cold), and the mismatch record.
+   * - R7
+     - The supply current passes 2 mA at typical process inside the range: 2.06 mA at
+       1.32 V and 27 C, 2.33 mA at 1.32 V and 85 C.
+     - serious
+     - Partly fixed. M2 was cut to 0.82 mA, and the nominal current is 1.97 mA at 1.32 V and
+       27 C. It is still 2.16 mA at 1.32 V and 85 C, and 78 of 200 mismatch samples
+       at 1.32 V pass 2 mA. A replica held at M2's drain level changes the topology.
+       Open, on the pending list.
+     - The idd_active_high_supply row of the project (tt at 1.32 V), the supply current
+       table of the crossings record, and the mismatch record at 1.32 V.
+   * - R8
+     - rf_out sits at 0.2998 V at ss with bcs passives, 1.08 V and -40 C, under the 0.3 V
+       that the README gives.
+     - minor
+     - The range is stated as the runs show it: 0.30 to 0.55 V DC, with 0.2995 V at
+       ss_cold_bcs.
+     - The DC levels of the crossings record and the ac bench's rf_out_dc.
+   * - R9
+     - The power-down current is read before it settles: 0.481 uA at ff_hot against 0.549 uA
+       at the operating point.
+     - minor
+     - The idd bench averages 34 to 39 us after the edge, when the clamped lines have leaked
+       down.
+     - The idd_pd row, and the pd_op bench beside the idd bench at the fast corners in the
+       crossings record.
+   * - R10
+     - The 0.2 um² sink replica gives the sink a 9% sigma at ss_cold, and a sample reads an
+       intercept of -17.30 dBm.
+     - minor
+     - The sink replica is 1 um² at the sink's L of 1 um. Over 20 samples at ss_cold the
+       intercept is -17.06 dBm on average and -17.55 dBm at worst.
+     - The two-tone rows of the mismatch record, and the iip3_two_tone row at both slow
+       corners.
+
+Review of the corner and layout change
+--------------------------------------
+
+The change above (the new sizes, the replicas, the share of rsil in Rref) was reviewed by a
+reviewer who had no part in it, with only the specification and the checkout, on the
+schematic. Its runs used the schematic netlists, on which the drawn blocks' own wiring is
+missing, so they read more gain than the extracted ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The two-tone intercept at ss_cold is -17.78 dBm on the schematic, and 6 of 20 mismatch
+       samples miss -18 dBm. At 20cd92e it was -16.45 dBm.
+     - serious
+     - Extracted, with the gain that the drawn core really has, the intercept is -17.03 dBm
+       nominal, and 20 samples at ss_cold read -17.06 dBm on average and -17.55 dBm at
+       worst, so none misses. A trial that took 0.08 mA out of M2 and gave 0.05 mA to the sink
+       (signoff sim, extracted) gained 0.5 dB of intercept for 0.5 dB of S11 margin at
+       ss_cold, which is now the least margin, so it was not taken.
+     - The iip3_two_tone row at ss_cold and ss_hot, and the mismatch record.
+   * - C2
+     - The supply current at tt and 1.32 V is 1.99 mA on the schematic, and 11 of 20
+       mismatch samples exceed 2 mA.
+     - serious
+     - Not fixed. The nominal figure meets the project's row (1.97 mA extracted), and over
+       200 extracted samples at 1.32 V the mean is 1.98 mA and 78 samples pass 2 mA. Budgeting 1.8 mA at 1.32 V would take the noise and S11 margins
+       at the slow corners with it. Open with R7, on the pending list.
+     - The idd_active_high_supply row and the mismatch record.
+   * - C3
+     - M3 is 33 mV into triode at ff_hot, against 18 mV over Vdsat at 20cd92e, so the
+       design notes understate it.
+     - minor
+     - The design notes and the pending list give the new figures. Open with R2.
+     - The headroom table of the crossings record.

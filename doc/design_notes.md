@@ -174,8 +174,9 @@ ss_cold (ac and sparam benches, schematic against extracted).
 The idd bench averaged from 2.5 to 3 us after the falling edge and read 0.48 uA at ff_hot
 against 0.55 uA at the power-down operating point. The clamped bias lines leak down for about
 30 us (a 200 us transient at ff_hot, schematic). The window is now 34 to 39 us after the edge,
-and the bench agrees with the operating point of the pd_op bench to 0.1% at the fast crossing
-ff_hot_1v08 (crossings record).
+and the bench agrees with the operating point of the pd_op bench to 0.1% at ff_hot and at
+ff_hot_1v08 (crossings record). At ff_cold_1v32 the current is 3 nA and still 18% under its
+operating point at 39 us, which is far below the 2 uA row.
 
 ## Open items
 
@@ -189,8 +190,8 @@ ff_hot_1v08 (crossings record).
 - Supply current at 1.32 V. Extracted, the current is 1.81 mA at tt, 1.97 mA at 1.32 V and
   2.16 mA at 1.32 V and 85 C (crossings record). M2's current rises with its drain voltage
   while its replica sits at 0.47 V. The project's row holds the nominal 1.32 V figure. Over
-  mismatch about half of the samples at 1.32 V pass 2 mA (a review run of 20 schematic
-  samples put 11 of 20 over). A replica held at M2's drain level is a topology change and is
+  200 mismatch samples at 1.32 V the mean is 1.98 mA with a sigma of 0.060 mA, and 78 samples
+  pass 2 mA (mismatch record). At 1.2 V none of 200 does (worst 1.94 mA). A replica held at M2's drain level is a topology change and is
   left open.
 - The noise figure at ss_hot is 6.9 dB extracted, inside the 7.5 dB row but over the 6.5 dB
   stretch row, because M2's current fell to 0.82 mA and the extraction lowered A.
