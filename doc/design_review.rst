@@ -143,7 +143,7 @@ layouts) unless they say otherwise.
      - The injector-open start-up fault is not caught by the startup row.
      - minor
      - The same patch is aimed at the wake_up row at ss_cold too. With the injector open the
-       wake-up time only grows from 0.32 to 0.47 us, so neither row catches it. Both entries
+       wake-up time only grows from 0.32 to 0.39 us (extracted), so neither row catches it. Both entries
        stay listed misses. The design was not weakened.
      - The faults check of signoff/coldwake.toml (startup_injector_open and
        startup_injector_open_wake).

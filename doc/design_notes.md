@@ -199,7 +199,7 @@ operating point at 39 us, which is far below the 2 uA row.
   bcs passives (crossings record). The mixer input is specified here from 0.30 V.
 - The start-up injector is not needed at the corners run. With its drain open, the startup
   bench still reaches full gain at every corner and mismatch sample, and the wake-up time at
-  ss_cold only grows from 0.32 to 0.47 us (wakeup bench, schematic reference). By hand
+  ss_cold only grows from 0.32 to 0.39 us (wakeup bench, extracted). By hand
   analysis, the K = 8 pair in weak inversion gives the loop a gain near 8 at zero current, so
   leakage starts it. The planted fault startup_injector_open is therefore not caught by the
   startup row or by the wake_up row, and both entries stay listed. The fault that the startup
