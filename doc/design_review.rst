@@ -129,7 +129,9 @@ layouts) unless they say otherwise.
      - Partly fixed. s1 was moved to share the margin, and the tail widened to 72 um. The
        tail still has 33 mV at ss_hot and 12 mV at ss_hot_bcs, and M3 is 34 mV into triode
        at ff_hot, because the cascode's gate at vdd pins x to vdd - Vgs3. A cascode bias that
-       follows s1 would fix it and changes the topology. Open, on the pending list.
+       follows s1 would fix it and changes the topology. Three attempts inside the topology
+       (a wider tail, a flatter reference current, a wider cascode) each moved one end and
+       not the other, and are in the design notes. Open, on the pending list.
      - The headroom table of the crossings record (headroom bench, schematic), at every
        corner and crossing.
    * - R3

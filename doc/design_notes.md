@@ -178,6 +178,36 @@ and the bench agrees with the operating point of the pd_op bench to 0.1% at ff_h
 ff_hot_1v08 (crossings record). At ff_cold_1v32 the current is 3 nA and still 18% under its
 operating point at 39 us, which is far below the 2 uA row.
 
+## Headroom at 85 C: three attempts inside the topology
+
+The crossings record leaves M1 41 mV, the tail 12 mV (both at ss_hot_bcs) and M3 -34 mV
+(ff_hot) over their Vdsat, against the 50 mV that the design review asks. The headroom bench
+prints the parts of the stack. At ss_hot_bcs, Vgs3 (0.645 V, body effect included), Vdsat1
+(0.186 V), the tail's Vdsat (0.196 V) and the two 50 mV margins add up to 1.127 V against the
+1.08 V supply. At ff_hot, M1 carries 0.61 mA, the drop across RL is 0.417 V, and M3 keeps its
+margin only while that drop stays under Vgs3 - Vdsat3 - 50 mV, which is 0.333 V. The slow end
+needs a smaller Vgs3 and the fast end a larger one, so the two ends pull against each other.
+
+Three attempts, each run with the headroom, ac, sparam and noise benches (signoff sim
+--schematic, crossings of records/crossings.toml) in a copy of commit bf51cad with the change
+applied. Worst margin over the hot corners and crossings, and the rows it moves:
+
+| Attempt | M1 | M3 | tail | gain ss_cold | S11 ss_hot | NF ss_hot |
+|---|---|---|---|---|---|---|
+| the design | 41 mV | -34 mV | 12 mV | 15.95 dB | -18.1 dB | 6.41 dB |
+| 1: tail 108 um, its replica units 3 um | 43 mV | -34 mV | 35 mV | 15.49 dB | -17.4 dB | 6.48 dB |
+| 2: as 1, with Rref all rsil (+3100 ppm/K) | 45 mV | -20 mV | 40 mV | 16.98 dB | -15.2 dB | 6.67 dB |
+| 3: as 1, with M3 at 40 um | 80 mV | -53 mV | 38 mV | 15.07 dB | -18.3 dB | 6.51 dB |
+
+The wider tail buys 23 mV at the slow end for 0.46 dB of gain and 1.1 dB of S11 at ss_cold,
+from its drain on s1. A flatter reference current lowers M1's current by 12% at ss_hot and
+4% at ff_hot, which helps both ends a little but costs 2.9 dB of S11 margin at ss_hot. A wider
+cascode lowers Vgs3 by 40 mV, which frees M1 at the slow end and takes 19 mV from M3 at the
+fast end, where its own Vdsat falls too. None of the three meets 50 mV at both ends, so the sizes stay
+as drawn. What the stack needs is a cascode gate that sits below vdd by the amount that the
+drop across RL grows at the fast corners, for example from a replica of that drop. That is a
+topology change, and it stays on the pending list.
+
 ## Open items
 
 - Headroom at 85 C. The cascode's gate sits at vdd, so x sits at vdd - Vgs3. At ss and 85 C
