@@ -52,20 +52,26 @@ def cell(values, high_is_good):
     return f"{worst:#.4g} (worst of {len(values)})"
 
 
+def row_cells(entry, spec, corners):
+    """One cell a corner: the worst of the samples where the row has samples there, else the
+    nominal value."""
+    cells = []
+    for corner in corners:
+        if corner not in spec["corners"]:
+            cells.append("not held")
+        elif entry is None:
+            cells.append("not built")
+        else:
+            values = entry["values"].get((corner, "samples")) or entry["values"].get((corner, "nominal"), [])
+            cells.append(cell(values, "≥" in spec["bound"]))
+    return cells
+
+
 def table(rows, specs):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
              "|---" * (len(CORNERS) + 3) + "|"]
     for name, spec in specs.items():
-        entry = rows.get(name)
-        cells = []
-        for corner in CORNERS:
-            if corner not in spec["corners"]:
-                cells.append("not held")
-            elif entry is None:
-                cells.append("not built")
-            else:
-                values = entry["values"].get((corner, "samples")) or entry["values"].get((corner, "nominal"), [])
-                cells.append(cell(values, "≥" in spec["bound"]))
+        cells = row_cells(rows.get(name), spec, CORNERS)
         lines.append(f"| {name} | {spec['bound']} | {spec['unit']} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -104,10 +110,7 @@ def block_table(build):
             entry = rows.get(name)
             if entry is None:
                 sys.exit(f"row {name} of {block} is not in {values}")
-            cells = []
-            for corner in BLOCK_CORNERS:
-                found = entry["values"].get((corner, "nominal"), [])
-                cells.append(cell(found, "≥" in spec["bound"]) if corner in spec["corners"] else "not held")
+            cells = row_cells(entry, spec, BLOCK_CORNERS)
             at = f" at {', '.join(sorted(entry['at']))}" if entry["at"] else ""
             lines.append(f"| {block} | {name}{at} | {spec['bound']} {spec['unit']} | "
                          f"{', '.join(sorted(entry['netlist']))} | " + " | ".join(cells) + " |")
@@ -139,6 +142,7 @@ def main():
     readme = replace(readme, BEGIN, END, body, args.readme)
     readme = replace(readme, BLOCK_BEGIN, BLOCK_END, f"{args.run}\n\n{block_table(args.build)}", args.readme)
     Path(args.readme).write_text(readme)
+
 
 if __name__ == "__main__":
     main()

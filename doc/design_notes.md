@@ -188,9 +188,11 @@ prints the parts of the stack. At ss_hot_bcs, Vgs3 (0.645 V, body effect include
 margin only while that drop stays under Vgs3 - Vdsat3 - 50 mV, which is 0.333 V. The slow end
 needs a smaller Vgs3 and the fast end a larger one, so the two ends pull against each other.
 
-Three attempts, each run with the headroom, ac, sparam and noise benches (signoff sim
---schematic, crossings of records/crossings.toml) in a copy of commit bf51cad with the change
-applied. Worst margin over the hot corners and crossings, and the rows it moves:
+Three attempts, each run in a copy of commit bf51cad with the change applied (signoff sim
+--schematic): the headroom bench, with the prints that it has now, at the hot corners and
+crossings of records/crossings.toml, and the ac, sparam and noise benches at the four corners.
+Worst margin over the hot corners and crossings, and the rows that move (schematic figures,
+about 1.6 dB of gain over the extracted ones, so compared only with the schematic design):
 
 | Attempt | M1 | M3 | tail | gain ss_cold | S11 ss_hot | NF ss_hot |
 |---|---|---|---|---|---|---|
@@ -203,10 +205,10 @@ The wider tail buys 23 mV at the slow end for 0.46 dB of gain and 1.1 dB of S11 
 from its drain on s1. A flatter reference current lowers M1's current by 12% at ss_hot and
 4% at ff_hot, which helps both ends a little but costs 2.9 dB of S11 margin at ss_hot. A wider
 cascode lowers Vgs3 by 40 mV, which frees M1 at the slow end and takes 19 mV from M3 at the
-fast end, where its own Vdsat falls too. None of the three meets 50 mV at both ends, so the sizes stay
-as drawn. What the stack needs is a cascode gate that sits below vdd by the amount that the
-drop across RL grows at the fast corners, for example from a replica of that drop. That is a
-topology change, and it stays on the pending list.
+fast end, where its own Vdsat falls too. None of the three meets 50 mV at both ends, so the
+sizes stay as drawn. What the stack needs is a cascode gate that sits below vdd by the amount
+that the drop across RL grows at the fast corners, for example from a replica of that drop.
+That is a topology change, and it stays on the pending list.
 
 ## Open items
 
