@@ -6,7 +6,7 @@ TT_BENCHES := ac noise sparam wakeup
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt venv test check layout layout-png iip3 crossings mc clean
+.PHONY: all tt venv test check layout layout-png iip3 crossings mc sweep plots clean
 
 all: tt
 
@@ -83,6 +83,16 @@ crossings: $(VENV)/.done layout
 # two_tone at ss_cold.
 mc: $(VENV)/.done layout
 	python tools/records.py mc --samples 200 --tone-samples 20
+
+# The model's gain, NF and S11 against frequency and its sensitivity against the next stage's
+# NF, at the four corners, from one model bench run.
+sweep: $(VENV)/.done layout
+	python -m model.sweep
+
+# The datasheet's plots: gain, NF and S11 against frequency at the four corners, and the
+# wake-up envelope and two-tone spectrum at ss_cold, from signoff sim runs of records/plots.toml.
+plots: $(VENV)/.done layout
+	python tools/plots.py
 
 clean:
 	rm -rf build tests/cases/*/

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before circuit work, by reading and hand calculation against the
 specification, the locked limits and the plan. Every finding below has its fix in the plan.
 A second review of the plan added case 11. The last column names what covers each finding
-now. Findings 4 and 5 belong to the Python model, which is not built yet, so their cases
-stand on the pending list with it.
+now.
 
 .. list-table::
    :header-rows: 1
@@ -44,15 +43,19 @@ stand on the pending list with it.
        fails model_gain.
      - serious
      - The model takes gds1, gmb1, the cascode and the follower from block benches.
-     - The model's, not built yet. The model_gain row is pending.
+     - The model_gain row at every corner (model bench): the model reads 0.18 to 0.21 dB
+       over the transistors. The bench prints rin_ideal_ohm beside rin_ohm, 55.6 against
+       61.8 ohm at tt. tests/test_model.py holds Rin = 1/gm1 for a plain common gate and
+       1/(gm1(1+A)) for an ideal boost.
    * - 5
      - Friis through the pin voltage gain is about 7 dB optimistic, because the follower's
        output resistance is near 190 ohm.
      - serious
      - The judged sensitivity uses the available gain, with the seed paper's convention
        printed beside it.
-     - The model's, not built yet. The sensitivity row and its known answer (-86.0 dBm) are
-       pending.
+     - The sensitivity row at every corner (model bench), -89.6 dBm at worst (ss_hot),
+       with sensitivity_voltage_gain_dbm printed beside it. tests/test_model.py holds the
+       known answer of -86.0 dBm.
    * - 6
      - A startup bench that resolves the tone over the whole 100 us ramp takes about an hour
        a run.
@@ -92,7 +95,11 @@ stand on the pending list with it.
        carry the load current when it is built.
      - The iip3_two_tone row of the project's configuration: a two-tone transient of the
        whole circuit at ss_cold and ss_hot, at least -18 dBm. make iip3 repeats it at three
-       levels. The model's agreement is pending with the model.
+       levels. The model's intercept is a third-order Volterra solution in which the
+       follower's gate-source swing carries the load current. It is held to the two-tone
+       transient of the same run by the iip3_model_agreement row (within 1 dB at ss_cold and
+       ss_hot, -0.37 and -0.39 dB), and its solver to an ngspice transient of its own
+       equations by tests/test_model.py.
 
 Review of the whole circuit
 ---------------------------
@@ -240,3 +247,64 @@ missing, so they read more gain than the extracted ones.
      - minor
      - The design notes and the pending list give the new figures. Open with R2.
      - The headroom table of the crossings record.
+
+Review of the model
+-------------------
+
+The Python model, its bench, its tests and the model fault were reviewed by a reviewer who
+had no part in them, by reading the code, checking each extracted element and the noise and
+Volterra expressions by hand, and running the model bench, the whole-circuit deck with the
+bias lines decoupled, and the fault in a patched copy (tt, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The bias lines are AC ground in the model. With 1 uF on vb1, vb2, vtail, vbuf and
+       vsink the whole circuit reads 16.57 dB, -19.20 dB of S11 and 5.62 dB of NF at tt, as
+       the model did, against 16.38 dB, -20.93 dB and 5.79 dB as drawn.
+     - minor
+     - The reference is a block of the model bench, and its five lines are nodes of the
+       model with their conductance, capacitance and noise. The gain agrees to 0.01 dB and
+       the worst in-band S11 to 0.2 dB at tt and the slow corners. The NF reads 0.11 to
+       0.12 dB high, with the reference's noise taken as uncorrelated between its lines.
+     - The model_gain row. The datasheet sets the model's NF and S11 beside the benches'.
+   * - M2
+     - make sweep wrote its record from whatever parameter file a corner left, even where
+       the bench failed after writing it.
+     - minor
+     - The bench writes its parameter file only when every figure came out, and the sweep
+       stops unless every corner printed its result line and left its file.
+     - model/sweep.py.
+   * - M3
+     - A missing element, a non-positive output resistance or a singular circuit ends the
+       bench with a traceback, and the capacitance and bias matrices were not checked for
+       finite numbers.
+     - minor
+     - The bench catches these and exits non-zero with a model: message. Every matrix entry
+       is checked when the parameters are made or read.
+     - tests/test_model.py (missing, garbled and non-numeric parameter files).
+   * - M4
+     - The fault patch's comment on RL claimed a tenth of 745 ohm. An rppd of 2 by 0.55 um
+       is 106 ohm, because of its end resistance.
+     - minor
+     - The comment gives 106 ohm.
+     - tests/faults/rl_decade_low.patch.
+   * - M5
+     - With the bias lines at AC ground, the intercept moved between -17.64 and -17.28 dBm
+       at ss_cold when the Taylor fit's order ran from 3 to 7 or its window shrank to
+       ±30 mV.
+     - note
+     - Kept at order 5 over ±60 mV. The spread is inside the 1 dB agreement row.
+     - The iip3_model_agreement row at ss_cold and ss_hot.
+   * - M6
+     - The tests did not cover the noise figure.
+     - note
+     - A matched plain common gate with gamma = 1 must give F = 2.
+     - tests/test_model.py.

@@ -48,3 +48,9 @@ def test_condition_and_samples_are_kept_apart(tmp_path):
 def test_missing_markers_stop():
     with pytest.raises(SystemExit):
         results_table.replace("no markers here", results_table.BEGIN, results_table.END, "", "README.md")
+
+
+@pytest.mark.parametrize("figure, found", [("ac.gain_db", "transistors"), ("model.sensitivity_dbm", "model"),
+                                           ("model.gain_delta_db", "model against transistors")])
+def test_each_row_names_where_its_figure_comes_from(figure, found):
+    assert results_table.source(figure) == found

@@ -35,6 +35,7 @@ def limits(path):
         bound = " and ".join(part for part in (
             f"≥ {spec['min']}" if "min" in spec else "", f"≤ {spec['max']}" if "max" in spec else "") if part)
         found[spec["name"]] = {
+            "figure": spec["figure"],
             "bound": bound + (" (stretch)" if spec.get("stretch") else ""),
             "unit": spec.get("unit", ""),
             # mismatch samples run at the typical corner unless the row names its own
@@ -67,12 +68,21 @@ def row_cells(entry, spec, corners):
     return cells
 
 
+def source(figure):
+    """Whether a row's figure comes from the model, the transistors, or compares the two."""
+    bench, _, name = figure.partition(".")
+    if bench != "model":
+        return "transistors"
+    return "model against transistors" if name.endswith("_delta_db") else "model"
+
+
 def table(rows, specs):
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
-             "|---" * (len(CORNERS) + 3) + "|"]
+    lines = ["| Row | Limit | Unit | From | " + " | ".join(CORNERS) + " |",
+             "|---" * (len(CORNERS) + 4) + "|"]
     for name, spec in specs.items():
         cells = row_cells(rows.get(name), spec, CORNERS)
-        lines.append(f"| {name} | {spec['bound']} | {spec['unit']} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {spec['bound']} | {spec['unit']} | {source(spec['figure'])} | "
+                     + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -126,10 +136,11 @@ def replace(text, begin, end, body, name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Writes the README results table from a signoff run.")
+    parser = argparse.ArgumentParser(description="Writes the results tables of the README and the datasheet "
+                                                 "from one signoff run.")
     parser.add_argument("--values", default="build/signoff/coldwake/spec/values.csv")
     parser.add_argument("--run", required=True, help="words naming the run, printed above the table")
-    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--into", nargs="+", default=["README.md", "doc/datasheet.md"])
     parser.add_argument("--build", default="build/signoff", help="signoff's build folder, for the block rows")
     args = parser.parse_args()
 
@@ -138,10 +149,12 @@ def main():
         specs.update(limits(path))
     rows = load(args.values)
     body = f"{args.run} Netlist: {netlists(args.values)}.\n\n{table(rows, specs)}"
-    readme = Path(args.readme).read_text()
-    readme = replace(readme, BEGIN, END, body, args.readme)
-    readme = replace(readme, BLOCK_BEGIN, BLOCK_END, f"{args.run}\n\n{block_table(args.build)}", args.readme)
-    Path(args.readme).write_text(readme)
+    blocks = f"{args.run}\n\n{block_table(args.build)}"
+    for name in args.into:
+        text = Path(name).read_text()
+        text = replace(text, BEGIN, END, body, name)
+        text = replace(text, BLOCK_BEGIN, BLOCK_END, blocks, name)
+        Path(name).write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,37 @@
+coldwake noise figure over frequency
+.include $ROOT/cells/coldwake_lna.spice
+.include $ROOT/benches/en_driver.spice
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_n 0 0
+xdrive en_n en vdd 0 en_driver
+
+* PORT
+* The source resistor is noiseless and its 290 K noise is put back in nf_db, as in noise.sp.
+vsrc src 0 dc 0 ac 1
+rsrc src port 50 noisy=0
+cblock port rf_in 10p
+
+xdut rf_in rf_out en vdd 0 coldwake_lna
+cload rf_out 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* SWEEP
+noise v(rf_out) vsrc dec 100 100e6 10e9
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+wrdata sweep_noise.dat nf_db
+
+* SPOT AT 2.44 GHZ
+noise v(rf_out) vsrc lin 1 2.44e9 2.44e9
+setplot noise3
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+echo "nf_db = $&nf_db"
+.endc
+.end

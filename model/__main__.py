@@ -1,0 +1,111 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, distortion, lna, ngspice, params, receiver
+
+ROOT = Path(__file__).resolve().parents[1]
+BAND = np.linspace(2.40e9, 2.48e9, 9)
+F_RF = blocks.F_RF
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+             "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise params.ParameterError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+
+
+# BLOCK SIMULATIONS
+def extract(env):
+    folder = Path(env["dir"])
+    header, netlist = env["header"], env["netlist"]
+    circuit = blocks.circuit(header, netlist, ROOT, folder)
+    op = {name[len("op_"):]: value for name, value in circuit.items() if name.startswith("op_")}
+    core, tail, buffer, bias = (blocks.block(name, header, netlist, op, folder)
+                                for name in ("core", "tail", "buffer", "bias"))
+    wires = params.wire_loads(ROOT / "cells/coldwake_lna.spice")
+    return params.from_blocks(env["corner"], float(env["temp"]), float(env["vdd"]), circuit, core, tail,
+                              buffer, bias, wires, 2 * np.pi * F_RF)
+
+
+def two_tone(env):
+    """The transistors' own intercept, from the two-tone bench's deck and measurement."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import two_tone as measurement
+    from waveform_file import MeasurementError, load_waveforms
+
+    folder = Path(env["dir"])
+    title, _, body = (ROOT / "benches/two_tone.sp").read_text().partition("\n")
+    deck = f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body.replace('$ROOT', str(ROOT))}"
+    ngspice.run(deck, folder, "two_tone")
+    try:
+        waves = load_waveforms(folder / "two_tone.dat", measurement.COLUMNS, measurement.MIN_ROWS)
+        return measurement.measure(waves)["iip3_dbm"]
+    except MeasurementError as error:
+        raise ngspice.SimulationError(f"two_tone: {error}")
+
+
+# FIGURES
+def figures(p):
+    gain_db = 20 * np.log10(abs(lna.pin_gain(p, F_RF)))
+    boost = lna.boost_gain(p, F_RF)
+    f_lna = lna.noise_factor(p, F_RF)
+    z_out = lna.output_impedance(p, F_RF)
+    judged, voltage_convention = receiver.sensitivity(f_lna, lna.emf_gain(p, F_RF, load=False), z_out.real,
+                                                      lna.pin_gain(p, F_RF))
+    return {
+        "gain_db": gain_db,
+        "transistor_gain_db": p.transistor_gain_db,
+        "gain_delta_db": gain_db - p.transistor_gain_db,
+        "s11_db": max(20 * np.log10(abs(lna.s11(p, f))) for f in BAND),
+        "a_mag": abs(boost),
+        "a_phase_deg": float(np.angle(-boost, deg=True)),
+        "a_estimate_mag": abs(lna.boost_estimate(p, F_RF)),
+        "rin_ohm": lna.input_impedance(p, F_RF).real,
+        "rin_ideal_ohm": lna.ideal_input_resistance(p, F_RF),
+        "zout_ohm": z_out.real,
+        "nf_db": 10 * np.log10(f_lna),
+        "available_gain_db": 10 * np.log10(receiver.available_gain(lna.emf_gain(p, F_RF, load=False),
+                                                                   z_out.real)),
+        "sensitivity_dbm": judged,
+        "sensitivity_voltage_gain_dbm": voltage_convention,
+        "iip3_dbm": distortion.intercept_dbm(p),
+        "gm1_ms": p.gm1 * 1e3,
+        "gm2_ms": p.gm2 * 1e3,
+    }
+
+
+def main():
+    try:
+        env = environment()
+        parameters = extract(env)
+        values = figures(parameters)
+        values["transistor_iip3_dbm"] = two_tone(env)
+    except (ngspice.SimulationError, params.ParameterError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    # A block that lacks an element shows up as a zero conductance or a singular circuit.
+    except (ValueError, ZeroDivisionError, KeyError, np.linalg.LinAlgError) as error:
+        print(f"model: the parameters do not make a circuit ({type(error).__name__}: {error})", file=sys.stderr)
+        return 1
+
+    values["iip3_delta_db"] = values["iip3_dbm"] - values["transistor_iip3_dbm"]
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        print(f"model: {', '.join(bad)} not finite", file=sys.stderr)
+        return 1
+
+    # The parameter file is written only for a run that gave every figure.
+    params.save(parameters, Path(env["dir"]) / "parameters.json")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

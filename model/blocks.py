@@ -1,0 +1,218 @@
+import itertools
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+
+F_LOW = 10e6  # far below every RF pole; every net is forced, so no bias network corner enters
+F_RF = 2.44e9
+SWEEP_V = 0.06  # each side of the operating point, beyond M1's gate swing at -30 dBm a tone
+SWEEP_POINTS = {1: 21, 2: 21, 3: 13}  # a side, by the number of controlling nets
+FIT_ORDER = 5
+MIN_SELF_S = 1e-6  # a forced net below this is not connected to its block
+
+
+# BLOCKS
+# Each block is simulated alone with every signal net forced to its operating point in the
+# whole circuit, so each source current is one row of the block's admittance matrix. Inner
+# nets are forced by their flattened names.
+BLOCKS = {
+    "core": {
+        "instance": "xcore s1 d1 vb1 vb2 vdd 0 lna_core",
+        "signal": {"s1": "s1", "d1": "d1", "g1": "xcore.g1", "x": "xcore.x", "boost": "xcore.boost",
+                   "g2": "xcore.g2", "vb1": "vb1", "vb2": "vb2"},
+        "bias": {"vdd": "vdd"},
+        # device: the two nets that control its current, and the net where the current is read
+        # with the sign that makes it flow from drain to source
+        "sweeps": {"m1": (("g1", "s1", "x"), "s1", 1), "m3": (("x", "d1"), "d1", -1),
+                   "m2": (("g2", "boost"), "boost", -1)},
+    },
+    "tail": {
+        "instance": "xtail s1 vtail 0 lna_tail",
+        "signal": {"s1": "s1", "vtail": "vtail"},
+        "bias": {},
+        "sweeps": {"tail": (("s1",), "s1", -1)},
+    },
+    "buffer": {
+        "instance": "xbuf d1 rf_out vbuf vsink vdd 0 out_buf",
+        "signal": {"d1": "d1", "gf": "xbuf.gf", "out": "rf_out", "vbuf": "vbuf", "vsink": "vsink"},
+        "bias": {"vdd": "vdd"},
+        "sweeps": {"mf": (("gf", "out"), "out", 1)},
+    },
+    # The reference as its lines see it, with its header held on by en
+    "bias": {
+        "instance": "xen en vdd vddr vb1 vb2 vtail vbuf vsink 0 en_ctrl\n"
+                    "xref vddr vb1 vb2 vtail vbuf vsink 0 bias_ref",
+        "signal": {"vb1": "vb1", "vb2": "vb2", "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink"},
+        "bias": {"vdd": "vdd", "en": "en"},
+        "sweeps": {},
+    },
+}
+
+# Operating point of each net in the whole circuit
+CIRCUIT_NETS = {
+    "s1": "rf_in", "d1": "xdut.d1", "g1": "xdut.xcore.g1", "x": "xdut.xcore.x",
+    "boost": "xdut.xcore.boost", "g2": "xdut.xcore.g2", "gf": "xdut.xbuf.gf", "out": "rf_out",
+    "vb1": "xdut.vb1", "vb2": "xdut.vb2", "vtail": "xdut.vtail", "vbuf": "xdut.vbuf",
+    "vsink": "xdut.vsink", "vdd": "vdd", "en": "en",
+}
+
+
+def preamble(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+# WHOLE CIRCUIT
+def circuit_deck(header, netlist, root):
+    lines = [preamble("model whole circuit operating point and gain", header, netlist),
+             f".include {root}/cells/coldwake_lna.spice",
+             f".include {root}/benches/en_driver.spice",
+             "vdd vdd 0 {vdd}",
+             "ven en_n 0 0",
+             "xdrive en_n en vdd 0 en_driver",
+             "vsrc src 0 dc 0 ac 1",
+             "rsrc src port 50",
+             "cblock port rf_in 10p",
+             "xdut rf_in rf_out en vdd 0 coldwake_lna",
+             "cload rf_out 0 150f",
+             ".control",
+             "set num_threads=1",
+             "op"]
+    for name, net in CIRCUIT_NETS.items():
+        lines += [f"let op_{name} = v({net})", f'echo "op_{name} = $&op_{name}"']
+    lines += [f"ac lin 1 {F_RF:g} {F_RF:g}",
+              "let gain_db = db(v(rf_out)/v(rf_in))",
+              "let zport = v(port)/((1 - v(port))/50)",
+              "let s11 = (zport - 50)/(zport + 50)",
+              "let s11_db = db(s11)",
+              'echo "gain_db = $&gain_db"',
+              'echo "s11_db = $&s11_db"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def circuit(header, netlist, root, folder):
+    figures = ngspice.run(circuit_deck(header, netlist, root), folder, "circuit")
+    needed = [f"op_{name}" for name in CIRCUIT_NETS] + ["gain_db", "s11_db"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ngspice.SimulationError(f"circuit: no {', '.join(missing)} printed")
+    return figures
+
+
+# ONE BLOCK
+def block_deck(name, header, netlist, op):
+    block = BLOCKS[name]
+    nets = {**block["signal"], **block["bias"]}
+    lines = [preamble(f"model {name} block", header, netlist), block["instance"]]
+    for net, node in nets.items():
+        lines.append(f"v_{net} {node} 0 dc {op[net]:.9g} ac 0")
+    for net in block["signal"]:
+        lines.append(f"h_{net} n_{net} 0 v_{net} 1")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+
+    # Admittance rows at a low and a radio frequency
+    for excited in block["signal"]:
+        lines.append(f"alter @v_{excited}[acmag] = 1")
+        for label, freq in (("low", F_LOW), ("rf", F_RF)):
+            lines.append(f"ac lin 1 {freq:g} {freq:g}")
+            for net in nets:
+                key = f"y_{net}_{excited}_{label}"
+                lines += [f"let {key}_re = -real(i(v_{net}))", f"let {key}_im = -imag(i(v_{net}))",
+                          f'echo "{key}_re = $&{key}_re"', f'echo "{key}_im = $&{key}_im"']
+        lines.append(f"alter @v_{excited}[acmag] = 0")
+
+    # Short-circuit noise current at each signal net
+    # A one-point noise run leaves its spectrum as the current plot.
+    for net in block["signal"]:
+        lines += [f"noise v(n_{net}) v_{net} lin 1 {F_RF:g} {F_RF:g}",
+                  f"let noise_{net} = onoise_spectrum^2",
+                  f'echo "noise_{net} = $&noise_{net}"']
+
+    # DC sweeps for the nonlinearity
+    # ngspice nests two sources at most, so a third controlling net steps outside the sweep.
+    for device, (controls, read, sign) in block["sweeps"].items():
+        values = {net: grid(op[net], len(controls)) for net in controls}
+        ranges = [f"v_{net} {values[net][0]:.9g} {values[net][-1] + sweep_step(len(controls)) / 2:.9g} "
+                  f"{sweep_step(len(controls)):.9g}" for net in controls[:2]]
+        outer = values[controls[2]] if len(controls) == 3 else [None]
+        for index, value in enumerate(outer):
+            if value is not None:
+                lines.append(f"alter v_{controls[2]} dc = {value:.9g}")
+            lines.append("dc " + " ".join(ranges))
+            lines.append(f"let current = {sign}*i(v_{read})")
+            names = []
+            for number, net in enumerate(controls):
+                lines.append(f"let control{number} = v({nets[net]})")
+                names.append(f"control{number}")
+            lines.append(f"wrdata sweep_{device}_{index}.dat current {' '.join(names)}")
+        if len(controls) == 3:
+            lines.append(f"alter v_{controls[2]} dc = {op[controls[2]]:.9g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def block(name, header, netlist, op, folder):
+    """Admittance matrices, noise currents and gate sweeps of one block."""
+    figures = ngspice.run(block_deck(name, header, netlist, op), folder, name)
+    spec = BLOCKS[name]
+    signal = list(spec["signal"])
+    rows = signal + list(spec["bias"])
+
+    matrices = {}
+    for label in ("low", "rf"):
+        matrix = np.zeros((len(rows), len(signal)), dtype=complex)
+        for i, net in enumerate(rows):
+            for j, excited in enumerate(signal):
+                key = f"y_{net}_{excited}_{label}"
+                try:
+                    matrix[i, j] = figures[f"{key}_re"] + 1j * figures[f"{key}_im"]
+                except KeyError:
+                    raise ngspice.SimulationError(f"{name}: {key} was not printed")
+        matrices[label] = matrix
+    for j, net in enumerate(signal):
+        if abs(matrices["rf"][j, j]) < MIN_SELF_S:
+            raise ngspice.SimulationError(f"{name}: net {net} ({spec['signal'][net]}) is not connected")
+
+    noise = {}
+    for net in signal:
+        if f"noise_{net}" not in figures:
+            raise ngspice.SimulationError(f"{name}: no noise current printed at {net}")
+        noise[net] = figures[f"noise_{net}"]
+
+    sweeps = {}
+    for device, (controls, _, _) in spec["sweeps"].items():
+        names = [f"control{number}" for number in range(len(controls))]
+        files = SWEEP_POINTS[3] if len(controls) == 3 else 1
+        tables = [ngspice.read_table(Path(folder) / f"sweep_{device}_{index}.dat", ["current"] + names)
+                  for index in range(files)]
+        offsets = [np.concatenate([table[name] for table in tables]) - op[net] for name, net in zip(names, controls)]
+        current = np.concatenate([table["current"] for table in tables])
+        sweeps[device] = taylor(offsets, current, device)
+    return {"rows": rows, "columns": signal, "low": matrices["low"], "rf": matrices["rf"],
+            "noise": noise, "sweeps": sweeps}
+
+
+def sweep_step(count):
+    return 2 * SWEEP_V / (SWEEP_POINTS[count] - 1)
+
+
+def grid(centre, count):
+    return centre - SWEEP_V + sweep_step(count) * np.arange(SWEEP_POINTS[count])
+
+
+def taylor(offsets, current, device):
+    """Linear, second- and third-order Taylor coefficients of a current about the operating
+    point, each as [power of every control..., coefficient], from a least-squares fit."""
+    count = len(offsets)
+    if len(current) != SWEEP_POINTS[count] ** count:
+        raise ngspice.SimulationError(f"sweep of {device} holds {len(current)} points, "
+                                      f"{SWEEP_POINTS[count] ** count} expected")
+    powers = [power for power in itertools.product(range(FIT_ORDER + 1), repeat=count) if sum(power) <= FIT_ORDER]
+    basis = np.column_stack([np.prod([offset ** k for offset, k in zip(offsets, power)], axis=0)
+                             for power in powers])
+    scale = np.abs(basis).max(axis=0)
+    fit, *_ = np.linalg.lstsq(basis / scale, current, rcond=None)
+    fit /= scale
+    return [[*power, float(k)] for power, k in zip(powers, fit) if sum(power) in (1, 2, 3)]

@@ -210,6 +210,49 @@ sizes stay as drawn. What the stack needs is a cascode gate that sits below vdd 
 that the drop across RL grows at the fast corners, for example from a replica of that drop.
 That is a topology change, and it stays on the pending list.
 
+## The model's intercept missed the cascode node
+
+The first model took each device's drain current as a polynomial in its own gate-source
+voltage. At ss_cold it read IIP3 = -16.32 dBm against -17.04 dBm from the two-tone transient
+of the same run, and at ss_hot -14.33 against -15.31 dBm (model bench, extracted), so it was
+optimistic by up to 1 dB. Fitting M1, M3, M2 and the follower in both the nets that move
+under them, and adding the tail, turned it pessimistic by 0.69 and 0.78 dB. An ngspice
+transient of the model's own equations agreed with its Volterra solution to 0.05 dB, so the
+solver was not the cause.
+
+The cause was the cascode node. x carries M1's signal current into 1/gm3 and swings
+37.5 mV a tone at ss_cold, three times s1, and M1's current was fitted with x held still.
+Fix: M1's Taylor terms take its gate, source and drain (a 13-point grid a net over ±60 mV).
+The model then read -17.41 dBm at ss_cold and -15.70 dBm at ss_hot, 0.37 and 0.39 dB under
+the transient. Most of its third-order product comes from second-order mixing through the
+10 MHz difference, so the second-order terms matter as much as the cubic ones.
+
+## The model held the bias lines at AC ground
+
+The blocks were simulated with vb1, vb2, vtail, vbuf and vsink forced, and the model took
+them as AC ground. Its gain read 0.18 to 0.21 dB over the transistors and its S11 0.9 to
+1.7 dB worse than the sparam bench's. A review run of the whole circuit with 1 uF on the five
+lines read 16.57 dB and -19.20 dB at tt, as the model did, against 16.38 dB and -20.93 dB as
+drawn. vtail moves the match, because the tail's Cgd couples s1 onto it, and vsink the gain.
+
+Fix: the reference (bias_ref with en_ctrl, enable high) is simulated as a block of its own at
+its five lines, and the model holds those lines as nodes with the reference's conductance,
+capacitance and noise. The gain now agrees to 0.01 dB at every corner, the worst in-band S11
+to 0.2 dB at tt and the slow corners, and the intercept to 0.08 dB there (-17.02 against
+-17.04 dBm at ss_cold, -15.30 against -15.31 dBm at ss_hot, model bench, extracted). The
+intercept reads 0.43 dB low at ff_hot. The NF reads 0.11 to 0.12 dB over the noise bench,
+because the reference's noise at its lines is taken as uncorrelated. The model holds its
+capacitances linear, so charge nonlinearity is left out of the intercept.
+
+## R2 typed a decade low is not a model fault
+
+The architecture's first candidate for the fault that a model row must catch was R2 typed a
+decade low. With l = 0.34 um, A falls from 2.45 to 0.95 and the transistor gain from 16.38 to
+12.40 dB at tt (10.58 dB at ss_hot), and the model follows it to 0.2 dB (model bench,
+extracted, patched copy). Its sensitivity only rises to -87.5 dBm at ss_hot, so no model row
+fails, while the gain and s11 rows catch it. The planted model fault is RL typed a decade
+low, which takes the gain to 1.4 dB and the sensitivity to -76.7 dBm at ss_hot.
+
 ## Open items
 
 - Headroom at 85 C. The cascode's gate sits at vdd, so x sits at vdd - Vgs3. At ss and 85 C
