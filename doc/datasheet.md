@@ -69,6 +69,10 @@ The same run fills the README's tables.
 
 ## Frequency response
 
+The curves below come from `make plots` (tools/plots.py) on commit e3c21e1, which runs sweep
+copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
+benches at ss_cold, all through `signoff sim` with the drawn blocks extracted.
+
 ![Gain, NF and S11 against frequency at the four corners](frequency_response.png)
 
 The gain is flat at 20.3 to 21.7 dB up to about 500 MHz and has fallen by 3 dB at 1.82 GHz at
@@ -113,6 +117,9 @@ every signal net forced to that point, which gives the block's admittance matrix
 and 2.44 GHz, its noise currents and its DC sweeps. It runs the two-tone transient of the
 transistors beside the model. A pytest case runs the model's own equations in ngspice as
 controlled sources and holds the Volterra intercept to the transient's within 0.1 dB.
+
+Figures marked model bench come from the model bench's run at the four corners by `make sweep`
+on commit e3c21e1, which also wrote the model sweep record (doc/model_sweep.md).
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -197,7 +204,8 @@ The pictures are drawn from the GDS that make check builds (`make layout-png`).
 
 ## Mismatch and crossings
 
-Over 200 fixed-seed mismatch samples (mismatch record, extracted), the gain at ss_cold has a
+The two records were made on commits 68a42b7 and f75657b, before the model was added, on the
+same circuit. Over 200 fixed-seed mismatch samples (mismatch record, extracted), the gain at ss_cold has a
 mean of 14.19 dB, a sigma of 0.54 dB and a worst sample of 12.58 dB, and S11 there a worst
 of -10.64 dB. At tt the gain never falls below 15.43 dB. The supply current at tt has a mean
 of 1.82 mA and a worst of 1.94 mA at 1.2 V, while at 1.32 V 78 of 200 samples pass 2 mA. The
