@@ -38,7 +38,8 @@ def simulate(out):
 def revision():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # doc/ holds this record and other generated outputs and nothing that is simulated.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return commit + (" with uncommitted changes" if dirty else "")
 

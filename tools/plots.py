@@ -169,9 +169,9 @@ def drawn_cells():
 def run_note(benches):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    # The plots themselves are outputs, so rewriting them does not mark the tree as changed.
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".",
-                            *(f":(exclude){path.relative_to(ROOT)}" for path in OUTPUTS.values())],
+    # doc/ holds the plots and other generated outputs and nothing that is simulated, so
+    # rewriting it does not mark the tree as changed.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"],
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = f"{commit} with uncommitted changes" if dirty else commit
     drawn = list(drawn_cells())
