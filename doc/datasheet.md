@@ -69,7 +69,7 @@ The same run fills the README's tables.
 
 ## Frequency response
 
-The curves below come from `make plots` (tools/plots.py) on commit 4837b66, which runs sweep
+The curves below come from `make plots` (tools/plots.py) on commit b887c88, which runs sweep
 copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
 benches at ss_cold, all through `signoff sim` with the drawn blocks extracted.
 
@@ -119,7 +119,7 @@ transistors beside the model. A pytest case runs the model's own equations in ng
 controlled sources and holds the Volterra intercept to the transient's within 0.1 dB.
 
 Figures marked model bench come from the model bench's run at the four corners by `make sweep`
-on commit 4837b66, which also wrote the model sweep record (doc/model_sweep.md).
+on commit b887c88, which also wrote the model sweep record (doc/model_sweep.md).
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
