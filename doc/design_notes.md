@@ -240,8 +240,9 @@ its five lines, and the model holds those lines as nodes with the reference's co
 capacitance and noise. The gain now agrees to 0.01 dB at every corner, the worst in-band S11
 to 0.2 dB at tt and the slow corners, and the intercept to 0.08 dB there (-17.02 against
 -17.04 dBm at ss_cold, -15.30 against -15.31 dBm at ss_hot, model bench, extracted). The
-intercept reads 0.43 dB low at ff_hot. The NF reads 0.11 to 0.12 dB over the noise bench,
-because the reference's noise at its lines is taken as uncorrelated. The model holds its
+intercept reads 0.43 dB low at ff_hot. The NF reads 0.11 to 0.12 dB over the noise bench. The
+model takes the reference's noise at its lines as uncorrelated, and the difference was not
+traced further. The model holds its
 capacitances linear, so charge nonlinearity is left out of the intercept.
 
 ## R2 typed a decade low is not a model fault
