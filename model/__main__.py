@@ -52,12 +52,13 @@ def two_tone(env):
 
 # FIGURES
 def figures(p):
-    gain_db = 20 * np.log10(abs(lna.pin_gain(p, F_RF)))
+    pin_gain = lna.pin_gain(p, F_RF)
+    gain_db = 20 * np.log10(abs(pin_gain))
     boost = lna.boost_gain(p, F_RF)
     f_lna = lna.noise_factor(p, F_RF)
     z_out = lna.output_impedance(p, F_RF)
-    judged, voltage_convention = receiver.sensitivity(f_lna, lna.emf_gain(p, F_RF, load=False), z_out.real,
-                                                      lna.pin_gain(p, F_RF))
+    emf_gain = lna.emf_gain(p, F_RF, load=False)
+    judged, voltage_convention = receiver.sensitivity(f_lna, emf_gain, z_out.real, pin_gain)
     return {
         "gain_db": gain_db,
         "transistor_gain_db": p.transistor_gain_db,
@@ -70,8 +71,7 @@ def figures(p):
         "rin_ideal_ohm": lna.ideal_input_resistance(p, F_RF),
         "zout_ohm": z_out.real,
         "nf_db": 10 * np.log10(f_lna),
-        "available_gain_db": 10 * np.log10(receiver.available_gain(lna.emf_gain(p, F_RF, load=False),
-                                                                   z_out.real)),
+        "available_gain_db": 10 * np.log10(receiver.available_gain(emf_gain, z_out.real)),
         "sensitivity_dbm": judged,
         "sensitivity_voltage_gain_dbm": voltage_convention,
         "iip3_dbm": distortion.intercept_dbm(p),

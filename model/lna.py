@@ -3,6 +3,8 @@ import scipy.constants
 import scipy.linalg
 import skrf
 
+from . import receiver
+
 RS = 50.0
 C_BLOCK = 10e-12  # the port's DC block, as in the benches
 C_LOAD = 150e-15  # mixer input
@@ -137,6 +139,11 @@ def output_impedance(p, freq):
     """Impedance into rf_out without the mixer load, with the 50 ohm source at the input."""
     v = solve(p, freq, {"out": 1.0}, load=False)
     return v["out"]
+
+
+def available_gain(p, freq):
+    """G_A from the open-circuit output over the source's EMF and the real part of Zout."""
+    return receiver.available_gain(emf_gain(p, freq, load=False), output_impedance(p, freq).real)
 
 
 # NOISE

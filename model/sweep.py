@@ -44,10 +44,11 @@ def revision():
     return commit + (" with uncommitted changes" if dirty else "")
 
 
-def sensitivity(p, nf_next_db):
+def sensitivities(p, nf_next_db):
+    """Sensitivity for each next-stage NF, from one noise factor and available gain at 2.44 GHz."""
     f_lna = lna.noise_factor(p, F_RF)
-    gain = receiver.available_gain(lna.emf_gain(p, F_RF, load=False), lna.output_impedance(p, F_RF).real)
-    return receiver.sensitivity_dbm(receiver.friis(f_lna, gain, nf_next_db))
+    gain = lna.available_gain(p, F_RF)
+    return [receiver.sensitivity_dbm(receiver.friis(f_lna, gain, nf)) for nf in nf_next_db]
 
 
 def record(models, run):
@@ -70,8 +71,9 @@ def record(models, run):
               "Friis through the available gain, 2 MHz noise bandwidth and 10 dB SNR. The "
               "specification's following stage has 15 dB.", "",
               "| Next stage NF (dB) | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
-    for nf_next in NEXT_STAGE_NF_DB:
-        cells = [f"{sensitivity(models[c], nf_next):.1f}" for c in CORNERS]
+    columns = {c: sensitivities(models[c], NEXT_STAGE_NF_DB) for c in CORNERS}
+    for row, nf_next in enumerate(NEXT_STAGE_NF_DB):
+        cells = [f"{columns[c][row]:.1f}" for c in CORNERS]
         lines.append(f"| {nf_next} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -92,7 +94,7 @@ def plot(models, run, path):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=150)
     next_stage = np.linspace(5, 25, 41)
     for corner in CORNERS:
-        axis.plot(next_stage, [sensitivity(models[corner], nf) for nf in next_stage], label=corner)
+        axis.plot(next_stage, sensitivities(models[corner], next_stage), label=corner)
     axis.axhline(receiver.STANDARD_DBM, color="black", linestyle="--", linewidth=0.8)
     axis.axvline(receiver.NEXT_STAGE_NF_DB, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Next stage noise figure (dB)")
