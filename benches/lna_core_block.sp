@@ -1,6 +1,7 @@
 lna_core gain from s1 to d1 at 2.44 GHz
 * SUPPLY
-* vbias feeds the bias networks, so the rest of the supply current is M1's and M2's.
+* vbias feeds the bias networks, so the rest of the supply current is M1's and M2's, with
+* the cascode sink's 12 uA counted in i_m2_ma.
 vdd vdd 0 {vdd}
 vbias vdd vdd_bias 0
 
@@ -26,7 +27,12 @@ xr1 nd1 nd1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xtop2 vdd_bias vb2 0 rppd w=0.5u l=36u b=0
 xr2 vb2 vb2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-xdut s1 d1 vb1 vb2 vdd 0 lna_core
+* VTAIL
+* A 2u/0.5u diode replica of the tail unit, as in the lna_tail bench, for the cascode sink.
+xrtail vdd_bias vtail 0 rppd w=0.5u l=190u b=0
+xrt vtail vtail 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xdut s1 d1 vb1 vb2 vtail vdd 0 lna_core
 
 * FOLLOWER INPUT
 * About 40 fF for the follower's input.

@@ -3,24 +3,27 @@
 * BLOCKS
 xen en vdd vddr vb1 vb2 vtail vbuf vsink vss en_ctrl
 xref vddr vb1 vb2 vtail vbuf vsink vss bias_ref
-xcore rf_in d1 vb1 vb2 vdd vss lna_core
+xcore rf_in d1 vb1 vb2 vtail vdd vss lna_core
 xtail rf_in vtail vss lna_tail
 xbuf d1 rf_out vbuf vsink vdd vss out_buf
 
 * WIRE LOADS
 * lna_core, lna_tail and bias_ref are drawn, and their extracted netlists carry their own
 * wiring and pins. What stays here is estimated: the routes between blocks and the pad, and the
-* inner nets of out_buf, which is not drawn. Inner nets are reached by their flattened names.
+* inner nets of out_buf and en_ctrl, which are not drawn. Inner nets are reached by their flattened names.
 * The MIM bottom-plate estimate sits on the plate's net, since the kit's cap_cmim model has none.
 cw_rf_in rf_in vss 25f ; pad and its route to the core and the tail
 cw_d1 d1 vss 5f ; core to follower
 cw_rf_out rf_out vss 15f ; follower source and its route to the mixer
 cw_vb1 vb1 vss 5f
 cw_vb2 vb2 vss 5f
-cw_vtail vtail vss 5f
+cw_vtail vtail vss 10f ; reference to the tail and the cascode sink in the core
 cw_vbuf vbuf vss 5f
 cw_vsink vsink vss 5f
 cw_vddr vddr vss 5f
 cw_buf_gf xbuf.gf vss 8f ; Cc3 bottom plate
+cw_buf_dbuf xbuf.dbuf vss 5f
+cw_en_pdh xen.pdh vss 5f ; inverter to the reference header
+cw_en_pdc xen.pdc vss 10f ; inverter to the five clamps, one at each bias line
 
 .ends coldwake_lna

@@ -1,15 +1,42 @@
-.subckt lna_core s1 d1 vb1 vb2 vdd vss
+.subckt lna_core s1 d1 vb1 vb2 vtail vdd vss
 
 * COMMON GATE AND CASCODE
 XM1 x g1 s1 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.08p ad=7.28p ps=33.52u pd=41.82u ; gm1 5 mS at 0.43 mA, the density sets the intercept
-XM3 d1 vdd x vss sg13_lv_nmos w=24u l=0.13u ng=3 as=4.56p ad=5.76p ps=25.14u pd=33.44u ; M1 finger width, narrow to keep its drain off d1
-XRL vdd d1 vss rppd w=2u l=5.5u b=0 ; 745 ohm, gain RL/Rin
+XM3 d1 vcas x vss sg13_lv_nmos w=24u l=0.13u ng=3 as=4.56p ad=5.76p ps=25.14u pd=33.44u ; M1 finger width, narrow to keep its drain off d1
+
+* LOAD
+* RL is split, and the MIM at its midpoint filters the supply with the same RC as R2's rail,
+* so the RL and R2 paths from vdd to d1 keep the balance in which they cancel.
+XRLA vdd rlm vss rppd w=4u l=0.7u b=0 ; 63 ohm, 0.3 ns with Cl
+XRLB rlm d1 vss rppd w=2u l=5.01u b=0 ; 682 ohm, RL 745 ohm in all
+XCLA rlm vss cap_cmim w=26u l=26u ; Cl 5 pF in five units
+XCLB rlm vss cap_cmim w=26u l=26u ; same as XCLA
+XCLC rlm vss cap_cmim w=26u l=26u ; same as XCLA
+XCLD rlm vss cap_cmim w=26u l=26u ; same as XCLA
+XCLE rlm vss cap_cmim w=26u l=26u ; same as XCLA
+
+* CASCODE GATE
+* The gate sits below vdd by a drop that follows the tail current, and rests at vdd in
+* power-down, when vtail is clamped.
+XRC vdd vcas vss rppd w=0.5u l=4u b=0 ; 2.2 kohm, 25 mV at tt
+XMC vcas vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one tail unit, about 1/36 of the tail current
+XCC vcas vss cap_cmim w=26u l=26u ; 1 pF, holds the gate at AC ground, 2.2 ns with XRC
 
 * GM BOOST
 XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u ; gm2 12 mS at 0.82 mA, the noise lever
-XR2 vdd boost vss rppd w=2u l=3.4u b=0 ; 470 ohm, A near 2.7 with ro2, the boost pole lag trims the match
+XR2 r2m boost vss rppd w=2u l=3.9u b=0 ; 538 ohm, A near 2.5 with ro2, the boost pole lag trims the match
 XCC1 boost g1 cap_cmim w=26u l=26u ; 1 pF against Cgs1 keeps 0.9 of A
 XRB1 vb1 g1 vss rppd w=0.5u l=48u b=0 ; 25 kohm, 25 ns with Cc1
+
+* R2 RAIL
+XRF vdd r2m vss rppd w=10u l=1.3u b=0 ; 41 ohm, 33 mV at 0.82 mA
+XCFA r2m vss cap_cmim w=26u l=26u ; Cf 7 pF in seven units, 0.3 ns with XRF
+XCFB r2m vss cap_cmim w=26u l=26u ; same as XCFA
+XCFC r2m vss cap_cmim w=26u l=26u ; same as XCFA
+XCFD r2m vss cap_cmim w=26u l=26u ; same as XCFA
+XCFE r2m vss cap_cmim w=26u l=26u ; same as XCFA
+XCFF r2m vss cap_cmim w=26u l=26u ; same as XCFA
+XCFG r2m vss cap_cmim w=26u l=26u ; same as XCFA
 
 * INPUT SENSE
 XCC2A s1 g2 cap_cmim w=25.46u l=25.46u ; 2 pF in two halves against the Miller-loaded M2 gate

@@ -4,8 +4,12 @@
 XCC3 d1 gf cap_cmim w=18u l=18u ; 0.49 pF, 0.95 of d1 against the follower gate
 XRB3 vbuf gf vss rppd w=0.5u l=48u b=0 ; 25 kohm, 12 ns with Cc3
 
+* DRAIN FILTER
+XRD vdd dbuf vss rppd w=1u l=0.5u b=0 ; 200 ohm, 0.25 ns with XCD, part of vdd reaches rf_out past d1
+XCD dbuf vss cap_cmim w=29u l=29u ; 1.26 pF
+
 * FOLLOWER
-XMF vdd gf rf_out vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 5 mS into 150 fF, narrower than gm alone asks to keep its Cgd off d1
+XMF dbuf gf rf_out vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 5 mS into 150 fF, narrower than gm alone asks to keep its Cgd off d1
 XMS rf_out vsink vss vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; 0.48 mA, the 150 fF load current at the intercept, L 1 to match its replica
 
 .ends out_buf
