@@ -11,9 +11,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 all: tt
 
 # WHOLE CIRCUIT AT TT
-tt: $(VENV)/.done
+# The drawn blocks are simulated from their layouts, so they are built first. A bench whose
+# result line carries no figure (a missing layout, a failed run) stops the target.
+tt: $(VENV)/.done layout
 	@for bench in $(TT_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt:" || exit 1; \
+	  line=$$(signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt:"); \
+	  echo "$$line"; \
+	  echo "$$line" | grep -qE "^$$bench tt: [a-z0-9_]+=[-+0-9.]" || { echo "$$bench printed no figure"; exit 1; }; \
 	done
 
 $(VENV)/.done: requirements.txt

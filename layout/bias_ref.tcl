@@ -2,7 +2,7 @@
 # Keep these equal to .param n_boost, n_tail and n_sink in cells/bias_ref.spice, and the
 # resistor lengths below equal to the schematic's, or LVS fails on the sizes.
 set wunit 8.0
-set n_boost 5.8
+set n_boost 5.7
 set n_tail 3.3
 set n_sink 1.8
 
@@ -368,7 +368,7 @@ set resistors {
     xrsil rsil 261 0.5 10 0.7 0.7
     xtop1 rppd 25 0.5 1 1.4 0.3
     xbot1 rppd 25 0.5 1 1.4 0.3
-    xtopf rppd 68 0.5 4 1.2 0.3
+    xtopf rppd 41 0.5 2 1.2 0.3
     xbotf rppd 156 0.5 6 1.2 0.3
 }
 
