@@ -19,26 +19,34 @@ MIN_SELF_S = 1e-6  # a forced net below this is not connected to its block
 # nets are forced by their flattened names.
 BLOCKS = {
     "core": {
-        "instance": "xcore s1 d1 vb1 vb2 vdd 0 lna_core",
+        "instance": "xcore s1 d1 vb1 vb2 vtail vdd 0 lna_core",
         "signal": {"s1": "s1", "d1": "d1", "g1": "xcore.g1", "x": "xcore.x", "boost": "xcore.boost",
-                   "g2": "xcore.g2", "vb1": "vb1", "vb2": "vb2"},
+                   "g2": "xcore.g2", "vb1": "vb1", "vb2": "vb2", "vtail": "vtail", "rlm": "xcore.rlm",
+                   "r2m": "xcore.r2m", "vcas": "xcore.vcas"},
         "bias": {"vdd": "vdd"},
-        # device: the two nets that control its current, and the net where the current is read
+        # device: the nets that control its current, and the net where the current is read
         # with the sign that makes it flow from drain to source
+        # M3's gate net vcas is held at its operating point in the sweep, because the 1 pF at
+        # vcas keeps its swing far below that of x and d1.
         "sweeps": {"m1": (("g1", "s1", "x"), "s1", 1), "m3": (("x", "d1"), "d1", -1),
                    "m2": (("g2", "boost"), "boost", -1)},
+        # pairs of nets joined by one noisy element, whose noise is read from their difference
+        "pairs": (("d1", "rlm"), ("boost", "r2m")),
     },
     "tail": {
         "instance": "xtail s1 vtail 0 lna_tail",
         "signal": {"s1": "s1", "vtail": "vtail"},
         "bias": {},
         "sweeps": {"tail": (("s1",), "s1", -1)},
+        "pairs": (),
     },
     "buffer": {
         "instance": "xbuf d1 rf_out vbuf vsink vdd 0 out_buf",
-        "signal": {"d1": "d1", "gf": "xbuf.gf", "out": "rf_out", "vbuf": "vbuf", "vsink": "vsink"},
+        "signal": {"d1": "d1", "gf": "xbuf.gf", "out": "rf_out", "vbuf": "vbuf", "vsink": "vsink",
+                   "dbuf": "xbuf.dbuf"},
         "bias": {"vdd": "vdd"},
         "sweeps": {"mf": (("gf", "out"), "out", 1)},
+        "pairs": (("dbuf", "out"),),
     },
     # The reference as its lines see it, with its header held on by en
     "bias": {
@@ -47,6 +55,7 @@ BLOCKS = {
         "signal": {"vb1": "vb1", "vb2": "vb2", "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink"},
         "bias": {"vdd": "vdd", "en": "en"},
         "sweeps": {},
+        "pairs": (),
     },
 }
 
@@ -55,7 +64,8 @@ CIRCUIT_NETS = {
     "s1": "rf_in", "d1": "xdut.d1", "g1": "xdut.xcore.g1", "x": "xdut.xcore.x",
     "boost": "xdut.xcore.boost", "g2": "xdut.xcore.g2", "gf": "xdut.xbuf.gf", "out": "rf_out",
     "vb1": "xdut.vb1", "vb2": "xdut.vb2", "vtail": "xdut.vtail", "vbuf": "xdut.vbuf",
-    "vsink": "xdut.vsink", "vdd": "vdd", "en": "en",
+    "vsink": "xdut.vsink", "rlm": "xdut.xcore.rlm", "r2m": "xdut.xcore.r2m", "vcas": "xdut.xcore.vcas",
+    "dbuf": "xdut.xbuf.dbuf", "vdd": "vdd", "en": "en",
 }
 
 
@@ -129,6 +139,11 @@ def block_deck(name, header, netlist, op):
         lines += [f"noise v(n_{net}) v_{net} lin 1 {F_RF:g} {F_RF:g}",
                   f"let noise_{net} = onoise_spectrum^2",
                   f'echo "noise_{net} = $&noise_{net}"']
+    for first, second in block["pairs"]:
+        key = f"noise_{first}_{second}"
+        lines += [f"noise v(n_{first}, n_{second}) v_{first} lin 1 {F_RF:g} {F_RF:g}",
+                  f"let {key} = onoise_spectrum^2",
+                  f'echo "{key} = $&{key}"']
 
     # DC sweeps for the nonlinearity
     # ngspice nests two sources at most, so a third controlling net steps outside the sweep.
@@ -181,6 +196,14 @@ def block(name, header, netlist, op, folder):
             raise ngspice.SimulationError(f"{name}: no noise current printed at {net}")
         noise[net] = figures[f"noise_{net}"]
 
+    # An element between a pair of nets counts twice in the noise of their difference.
+    shared = {}
+    for first, second in spec["pairs"]:
+        key = f"noise_{first}_{second}"
+        if key not in figures:
+            raise ngspice.SimulationError(f"{name}: no noise current printed between {first} and {second}")
+        shared[(first, second)] = (figures[key] - noise[first] - noise[second]) / 2
+
     sweeps = {}
     for device, (controls, _, _) in spec["sweeps"].items():
         names = [f"control{number}" for number in range(len(controls))]
@@ -191,7 +214,7 @@ def block(name, header, netlist, op, folder):
         current = np.concatenate([table["current"] for table in tables])
         sweeps[device] = taylor(offsets, current, device)
     return {"rows": rows, "columns": signal, "low": matrices["low"], "rf": matrices["rf"],
-            "noise": noise, "sweeps": sweeps}
+            "noise": noise, "shared": shared, "sweeps": sweeps}
 
 
 def sweep_step(count):

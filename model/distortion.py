@@ -9,7 +9,7 @@ DEVICES = {
     "m3": {"branch": ("d1", "x"), "controls": ("x", "d1")},
     "m2": {"branch": ("boost", None), "controls": ("g2", "boost")},
     "tail": {"branch": ("s1", None), "controls": ("s1",)},
-    "mf": {"branch": (None, "out"), "controls": ("gf", "out")},
+    "mf": {"branch": ("dbuf", "out"), "controls": ("gf", "out")},
 }
 
 

@@ -10,7 +10,8 @@ C_BLOCK = 10e-12  # the port's DC block, as in the benches
 C_LOAD = 150e-15  # mixer input
 BOLTZMANN = scipy.constants.k
 T0 = 290.0
-NODES = ("port", "s1", "g1", "x", "d1", "boost", "g2", "gf", "out", "vb1", "vb2", "vtail", "vbuf", "vsink")
+NODES = ("port", "s1", "g1", "x", "d1", "boost", "g2", "gf", "out", "vb1", "vb2", "vtail", "vbuf", "vsink",
+         "rlm", "r2m", "vcas", "dbuf")
 
 
 # SMALL-SIGNAL EQUATIONS
@@ -18,9 +19,10 @@ def drain_currents(p, v):
     """Small-signal drain currents, each from its drain to its source."""
     return {
         "m1": p.gm1 * (v["g1"] - v["s1"]) - p.gmb1 * v["s1"] + p.gds1 * (v["x"] - v["s1"]),  # x to s1
-        "m3": -p.gm3 * v["x"] + p.gds3 * (v["d1"] - v["x"]),  # d1 to x, gate at vdd
+        "m3": p.gm3 * (v["vcas"] - v["x"]) - p.gmb3 * v["x"] + p.gds3 * (v["d1"] - v["x"]),  # d1 to x
+        "mc": p.gmc * v["vtail"] + p.gdsc * v["vcas"],  # vcas to ground
         "m2": p.gm2 * v["g2"] + p.gds2 * v["boost"],  # boost to ground
-        "mf": p.gmf * (v["gf"] - v["out"]) - p.gsf * v["out"],  # vdd to out
+        "mf": p.gmf * (v["gf"] - v["out"]) - p.gmbf * v["out"] + p.gdsf * (v["dbuf"] - v["out"]),  # dbuf to out
     }
 
 
@@ -36,10 +38,14 @@ def kcl(p, v, s, load=True):
         "s1": s * C_BLOCK * (v["s1"] - v["port"]) - i["m1"] + p.g_tail * v["s1"] + p.gm_tail * v["vtail"],
         "g1": (v["g1"] - v["vb1"]) / p.rb1,
         "x": i["m1"] - i["m3"],
-        "d1": v["d1"] / p.rl + i["m3"],
-        "boost": v["boost"] / p.r2 + i["m2"],
+        "d1": (v["d1"] - v["rlm"]) / p.rlb + i["m3"],
+        "rlm": v["rlm"] / p.rla + (v["rlm"] - v["d1"]) / p.rlb,
+        "vcas": v["vcas"] / p.rc + i["mc"],
+        "boost": (v["boost"] - v["r2m"]) / p.r2 + i["m2"],
+        "r2m": v["r2m"] / p.rf + (v["r2m"] - v["boost"]) / p.r2,
         "g2": (v["g2"] - v["vb2"]) / p.rb2,
         "gf": (v["gf"] - v["vbuf"]) / p.rb3,
+        "dbuf": v["dbuf"] / p.rd + i["mf"],
         "out": -i["mf"] + p.g_sink * v["out"] + p.gm_sink * v["vsink"] + (s * C_LOAD * v["out"] if load else 0),
         "vb1": (v["vb1"] - v["g1"]) / p.rb1,
         "vb2": (v["vb2"] - v["g2"]) / p.rb2,
@@ -149,9 +155,10 @@ def available_gain(p, freq):
 # NOISE
 # Each short-circuit noise current sits between the nodes that it flows between.
 NOISE_BRANCHES = {
-    "m1": ("x", "s1"), "m3": ("d1", "x"), "rl": ("d1", None), "boost": ("boost", None),
-    "g1": ("g1", None), "g2": ("g2", None), "tail": ("s1", None), "follower": ("out", None),
-    "gf": ("gf", None),
+    "m1": ("x", "s1"), "m3": ("d1", "x"), "rla": ("rlm", None), "rlb": ("d1", "rlm"),
+    "m2": ("boost", None), "r2": ("boost", "r2m"), "rf": ("r2m", None), "vcas": ("vcas", None),
+    "g1": ("g1", None), "g2": ("g2", None), "tail": ("s1", None),
+    "follower": ("dbuf", "out"), "sink": ("out", None), "rd": ("dbuf", None), "gf": ("gf", None),
     "reference_vb1": ("vb1", None), "reference_vb2": ("vb2", None), "reference_vtail": ("vtail", None),
     "reference_vbuf": ("vbuf", None), "reference_vsink": ("vsink", None),
 }

@@ -23,14 +23,22 @@ class Parameters:
     gm1: float
     gmb1: float
     gds1: float
-    gm3: float  # gm3 + gmb3, its gate and body are both at AC ground
+    gm3: float  # from vcas - x
+    gmb3: float
     gds3: float
-    rl: float
+    rla: float  # vdd to rlm
+    rlb: float  # rlm to d1
+
+    # CASCODE GATE
+    rc: float  # vdd to vcas
+    gmc: float  # sink, from vtail into vcas
+    gdsc: float
 
     # GM BOOST
     gm2: float
     gds2: float
-    r2: float
+    r2: float  # r2m to boost
+    rf: float  # vdd to r2m
     rb1: float
     rb2: float
 
@@ -38,7 +46,9 @@ class Parameters:
     g_tail: float
     gm_tail: float  # from vtail
     gmf: float
-    gsf: float  # gmb + gds of the follower
+    gmbf: float
+    gdsf: float  # to dbuf
+    rd: float  # vdd to dbuf
     g_sink: float
     gm_sink: float  # from vsink
     rb3: float
@@ -67,8 +77,9 @@ class Parameters:
 # WIRE LOADS
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
+# The en_ctrl inverter outputs (xen.pdh, xen.pdc) sit at a rail while the LNA is on and are left out.
 WIRE_NETS = {"rf_in": "s1", "d1": "d1", "xbuf.gf": "gf", "rf_out": "out", "vb1": "vb1", "vb2": "vb2",
-             "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink"}
+             "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink", "xbuf.dbuf": "dbuf"}
 
 
 def spice_number(text):
@@ -115,29 +126,30 @@ def from_blocks(corner, temp_c, vdd, circuit, core, tail, buffer, bias, wires, o
     gds1 = -g(core, "s1", "x")
     gm1 = g(core, "x", "g1")
     gds3 = -g(core, "x", "d1")
-    r2 = -1 / g(core, "vdd", "boost")
-    rl = -1 / g(core, "vdd", "d1")
-    gmf = g(buffer, "vdd", "gf")
-    gsf = -g(buffer, "vdd", "out") - gmf
+    gm3 = -g(core, "x", "vcas")
+    rc = -1 / g(core, "vdd", "vcas")
+    r2 = -1 / g(core, "r2m", "boost")
+    gmf = g(buffer, "dbuf", "gf")
+    rd = -1 / g(buffer, "vdd", "dbuf")
+    gdsf = g(buffer, "dbuf", "dbuf") - 1 / rd
+    gmbf = -g(buffer, "dbuf", "out") - gmf - gdsf
     values = dict(
         corner=corner, temp_c=temp_c, vdd=vdd,
         gm1=gm1, gmb1=g(core, "s1", "s1") - gm1 - gds1, gds1=gds1,
-        gm3=g(core, "x", "x") - gds1 - gds3, gds3=gds3, rl=rl,
+        gm3=gm3, gmb3=g(core, "x", "x") - gds1 - gds3 - gm3, gds3=gds3,
+        rla=-1 / g(core, "vdd", "rlm"), rlb=-1 / g(core, "rlm", "d1"),
+        rc=rc, gmc=g(core, "vcas", "vtail"), gdsc=g(core, "vcas", "vcas") - 1 / rc,
         gm2=g(core, "boost", "g2"), gds2=g(core, "boost", "boost") - 1 / r2, r2=r2,
+        rf=-1 / g(core, "vdd", "r2m"),
         rb1=-1 / g(core, "vb1", "g1"), rb2=-1 / g(core, "vb2", "g2"),
         g_tail=g(tail, "s1", "s1"), gm_tail=g(tail, "s1", "vtail"),
-        gmf=gmf, gsf=gsf, g_sink=g(buffer, "out", "out") - gmf - gsf, gm_sink=g(buffer, "out", "vsink"),
+        gmf=gmf, gmbf=gmbf, gdsf=gdsf, rd=rd,
+        g_sink=g(buffer, "out", "out") - gmf - gmbf - gdsf, gm_sink=g(buffer, "out", "vsink"),
         rb3=-1 / g(buffer, "vbuf", "gf"),
         g_bias=square(bias, bias["low"].real),
         c_core=capacitances(core, omega), c_tail=capacitances(tail, omega),
         c_buffer=capacitances(buffer, omega), c_bias=capacitances(bias, omega), c_wire=wires,
-        noise={"m1": core["noise"]["s1"],
-               "m3": core["noise"]["x"] - core["noise"]["s1"],
-               "rl": core["noise"]["d1"] - (core["noise"]["x"] - core["noise"]["s1"]),
-               "boost": core["noise"]["boost"], "g1": core["noise"]["g1"], "g2": core["noise"]["g2"],
-               "tail": tail["noise"]["s1"], "follower": buffer["noise"]["out"],
-               "gf": buffer["noise"]["gf"],
-               **{f"reference_{net}": bias["noise"][net] for net in bias["columns"]}},
+        noise=noise_currents(core, tail, buffer, bias),
         poly={"m1": core["sweeps"]["m1"], "m3": core["sweeps"]["m3"], "m2": core["sweeps"]["m2"],
               "tail": tail["sweeps"]["tail"], "mf": buffer["sweeps"]["mf"]},
         transistor_gain_db=circuit["gain_db"], transistor_s11_db=circuit["s11_db"])
@@ -147,13 +159,30 @@ def from_blocks(corner, temp_c, vdd, circuit, core, tail, buffer, bias, wires, o
     return parameters
 
 
+def noise_currents(core, tail, buffer, bias):
+    """Each noisy element's own current, from the short-circuit noise at its nets."""
+    at_core, at_buffer = core["noise"], buffer["noise"]
+    rlb = core["shared"][("d1", "rlm")]
+    r2 = core["shared"][("boost", "r2m")]
+    follower = buffer["shared"][("dbuf", "out")]
+    return {"m1": at_core["s1"], "m3": at_core["x"] - at_core["s1"],
+            "rla": at_core["rlm"] - rlb, "rlb": rlb,
+            "m2": at_core["boost"] - r2, "r2": r2, "rf": at_core["r2m"] - r2,
+            "vcas": at_core["vcas"], "g1": at_core["g1"], "g2": at_core["g2"],
+            "tail": tail["noise"]["s1"],
+            "follower": follower, "sink": at_buffer["out"] - follower, "rd": at_buffer["dbuf"] - follower,
+            "gf": at_buffer["gf"],
+            **{f"reference_{net}": bias["noise"][net] for net in bias["columns"]}}
+
+
 # FILE
 def validate(parameters):
     for item in fields(Parameters):
         value = getattr(parameters, item.name)
         if item.type is float and not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise ParameterError(f"parameter {item.name} is not a finite number: {value!r}")
-    positive = ("gm1", "gm3", "rl", "gm2", "r2", "rb1", "rb2", "gmf", "g_sink", "rb3")
+    positive = ("gm1", "gm3", "rla", "rlb", "rc", "gmc", "gm2", "r2", "rf", "rb1", "rb2", "gmf", "rd",
+                "g_sink", "rb3")
     for name in positive:
         if getattr(parameters, name) <= 0:
             raise ParameterError(f"parameter {name} must be positive, it is {getattr(parameters, name):g}")
@@ -203,9 +232,13 @@ def check_redundant(parameters, core, buffer):
     p = parameters
     expected = [
         (core, "x", "s1", -(p.gm1 + p.gmb1 + p.gds1)), (core, "s1", "g1", -p.gm1),
-        (core, "d1", "x", -(p.gm3 + p.gds3)), (core, "d1", "d1", 1 / p.rl + p.gds3),
-        (core, "vdd", "d1", -1 / p.rl), (core, "g1", "g1", 1 / p.rb1), (core, "g2", "g2", 1 / p.rb2),
-        (buffer, "out", "gf", -p.gmf), (buffer, "gf", "gf", 1 / p.rb3), (buffer, "gf", "vbuf", -1 / p.rb3),
+        (core, "d1", "x", -(p.gm3 + p.gmb3 + p.gds3)), (core, "d1", "vcas", p.gm3),
+        (core, "d1", "d1", 1 / p.rlb + p.gds3), (core, "d1", "rlm", -1 / p.rlb),
+        (core, "rlm", "rlm", 1 / p.rla + 1 / p.rlb), (core, "vdd", "d1", 0.0),
+        (core, "r2m", "r2m", 1 / p.rf + 1 / p.r2), (core, "boost", "r2m", -1 / p.r2),
+        (core, "g1", "g1", 1 / p.rb1), (core, "g2", "g2", 1 / p.rb2),
+        (buffer, "out", "gf", -p.gmf), (buffer, "out", "dbuf", -p.gdsf),
+        (buffer, "gf", "gf", 1 / p.rb3), (buffer, "gf", "vbuf", -1 / p.rb3),
     ]
     for block, row, column, value in expected:
         measured = block["low"].real

@@ -21,11 +21,13 @@ from waveform_file import load_waveforms  # noqa: E402
 
 def circuit(**changes):
     """A common gate with no parasitics, no boost and a quiet, linear circuit around it."""
+    # The milliohm rail resistors hold rlm, r2m and dbuf at AC ground.
     values = dict(
         corner="test", temp_c=27.0, vdd=1.2,
-        gm1=5e-3, gmb1=0.0, gds1=0.0, gm3=5e-3, gds3=0.0, rl=750.0,
-        gm2=0.0, gds2=0.0, r2=500.0, rb1=1e6, rb2=1e6,
-        g_tail=0.0, gm_tail=0.0, gmf=6e-3, gsf=0.0, g_sink=1e-4, gm_sink=0.0, rb3=25e3,
+        gm1=5e-3, gmb1=0.0, gds1=0.0, gm3=5e-3, gmb3=0.0, gds3=0.0, rla=1e-3, rlb=750.0,
+        rc=2.2e3, gmc=1e-4, gdsc=0.0,
+        gm2=0.0, gds2=0.0, r2=500.0, rf=1e-3, rb1=1e6, rb2=1e6,
+        g_tail=0.0, gm_tail=0.0, gmf=6e-3, gmbf=0.0, gdsf=0.0, rd=1e-3, g_sink=1e-4, gm_sink=0.0, rb3=25e3,
         g_bias={net: {net: 1.0} for net in BIAS_NETS},  # bias lines held at AC ground
         c_core={}, c_tail={}, c_buffer={}, c_bias={}, c_wire={},
         noise={name: 0.0 for name in lna.NOISE_BRANCHES},
@@ -150,17 +152,17 @@ def test_parameter_file_missing_a_key_fails(case_dir):
 
 def test_parameter_file_with_a_bad_number_fails(case_dir):
     data = asdict(circuit(gm2=12e-3))
-    data["rl"] = "745"
+    data["rlb"] = "682"
     path = case_dir / "parameters.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(params.ParameterError, match="rl"):
+    with pytest.raises(params.ParameterError, match="rlb"):
         params.load(path)
 
 
 # WIRE LOADS
 def test_wire_loads_of_the_top_level():
     loads = params.wire_loads(ROOT / "cells/coldwake_lna.spice")
-    assert set(loads) == {"s1", "d1", "gf", "out", *BIAS_NETS}
+    assert set(loads) == {"s1", "d1", "gf", "dbuf", "out", *BIAS_NETS}
     assert all(0 < c < 1e-12 for c in loads.values())
 
 

@@ -254,6 +254,95 @@ extracted, patched copy). Its sensitivity only rises to -87.5 dBm at ss_hot, so 
 fails, while the gain and s11 rows catch it. The planted model fault is RL typed a decade
 low, which takes the gain to 1.4 dB and the sensitivity to -76.7 dBm at ss_hot.
 
+## Supply filters and the cascode gate: proxy runs
+
+The notes below were worked while the core was redrawn, on a proxy of the drawn core: the
+extracted netlist of the core as drawn at commit 78d1ef7, edited so that RL, R2 and M3's gate
+return to the new nets, with the new devices added as schematic elements. The other blocks were
+schematics (bias_ref, out_buf, en_ctrl) or extracted (lna_tail). We ran the ac, sparam, noise,
+psrr and headroom benches through `signoff sim` at the four corners and at the crossings
+ss_hot_bcs, ff_hot_1v08, fs_hot, sf_hot, ss_cold_bcs and tt_hot_1v32. These proxy runs are not
+kept; the figures of the drawn design are in the README and the records.
+
+## An undecoupled cascode gate cost 1 dB
+
+The first cascode bias fed vcas from vdd through 2.2 kohm, with nothing else on the node. The
+gain at tt fell from 15.5 to 14.4 dB and S11 at ss_cold from -12.4 to -10.5 dB, against the
+same circuit with vcas tied to vdd through 350 ohm. At 2.44 GHz the 2.2 kohm and M3's gate
+capacitance leave the gate free to follow x, so the cascode loses its grip on M1's drain. A
+first reading put it on M1's smaller Vds, but lowering s1 by the same amount moved the gain by
+0.02 dB. Fix: 1 pF of MIM from vcas to vss (XCC), which costs 0.03 to 0.1 dB against vcas at
+vdd. A MIM from vcas to vdd holds the gain as well, but leaves the supply rejection 2 to 4 dB
+lower, because vcas then carries the unfiltered vdd onto M3's gate.
+
+## The RL split costs gain, and the follower filter too
+
+With RL's filter folded in as 50 ohm and 2.5 pF under a 695 ohm upper part, the gain at tt fell
+by 1.0 dB against the unfiltered core, and by 0.56 dB with no RL split at all. The R2 rail
+filter took 0.18 dB and the follower drain filter 0.24 dB of that (its drain is not a perfect
+AC ground through 1.26 pF). Without the RL filter the supply rejection was only 19 to 21 dB,
+so the split stays. RL is split 63 ohm under 682 ohm with 5 pF, R2's rail is 41 ohm with 7 pF,
+and R2 rose from 470 to 538 ohm, which took back 0.1 dB. The supply rejection is then 32 to
+36 dB on the proxy, and the gain 13.4 dB at ss_cold, 0.8 dB under the core before the change.
+
+## Headroom on the new topology: three attempts
+
+The margins of M1, M3 and the tail add up to vdd - I1·RL - (Vdsat1 + Vdsat3 + Vdsat of the
+tail). With the cascode gate at vdd that sum is 200 mV at ss_hot_bcs but only 53 mV of it can
+go to M1 and the tail, because vcas cannot sit above vdd and Vgs3 is 0.645 V there. At
+ff_hot_1v08 the sum itself is 129 mV. So the slow end needs a smaller Vgs3 or Vdsat, and the
+fast end a smaller sum, and no placement of vcas alone meets both. Three attempts, each on the
+proxy (least margin over the corners and crossings above):
+
+| Attempt | M1 | M3 | tail | gain ss_cold | S11 ss_cold |
+|---|---|---|---|---|---|
+| vcas at vdd, filters in | 38 mV (ss_hot_bcs) | -23 mV (ff_hot) | 15 mV (ss_hot_bcs) | 13.3 dB | -12.4 dB |
+| 1: vcas 25 mV under vdd from a tail-unit sink | 20 mV (ss_hot_bcs) | -1 mV (ff_hot) | 11 mV (ss_hot_bcs) | 13.4 dB | -12.6 dB |
+| 2: vcas from two stacked 2u/0.5u diodes under a 21 kohm rppd | -196 mV (ff_hot) | 292 mV (ff_hot_1v08) | -9 mV (ss_hot_bcs) | not run | not run |
+| 3: as the design, tail current 20% lower | 49 mV (ss_hot_bcs) | 34 mV (ff_hot) | 39 mV (ss_hot_bcs) | 12.4 dB | -11.2 dB |
+
+The proportional drop of attempt 1 gives M3 22 mV at ff_hot and takes 18 mV from M1 at
+ss_hot_bcs, because the tail current is nearly the same at ss_hot_bcs and ff_hot_1v08. The
+diode stack of attempt 2 follows the threshold, but two diodes at 2u/0.5u put vcas at 0.76 to
+0.95 V, far under what M1 needs. A lower tail current lowers every Vdsat and I1·RL, but it takes
+0.85 dB of gain and 1.2 dB of S11 margin at ss_cold, where both are least. Attempt 1 is drawn,
+because it lifts the least margin from -23 to -1 mV. The headroom row stays on the pending list.
+What is left is about 50 mV at ss_hot_bcs, which needs a smaller Vgs3 (M3 wider, at a cost on
+d1's pole) or Vdsat1 and Vdsat of the tail (wider devices on s1, at a cost in the match).
+
+## Supply current at 1.32 V: three attempts
+
+From 1.2 to 1.32 V at tt the current rises by 160 uA (branch currents of the schematic): Iref
+by 4.6%, M2 by 78 uA (10%), the tail by 37 uA and the sink by 34 uA. Each attempt was run on the
+schematic with the idd bench's operating point at both supplies:
+
+| Attempt | 1.2 V | 1.32 V | rise |
+|---|---|---|---|
+| the design before the attempts | 1.825 mA | 1.985 mA | 160 uA |
+| 1: beta-multiplier NMOS at L 0.5 um, twice as wide | 1.773 mA | 1.921 mA | 148 uA |
+| 2: M2 and its replica at L 0.16 um, mirror at 5.0 units | 1.763 mA | 1.915 mA | 152 uA |
+| 3: M2's replica at its drain level through an I·R shift | 1.554 mA | 1.690 mA | M2 +10.5% |
+
+The replica at M2's drain level removes the offset between M2 and its replica at 1.2 V, but not
+the slope, because its drain does not follow vdd as M2's does. A longer pair or a longer M2
+changes the rise by 8 to 12 uA. What the aim of 1.87 mA needs is a replica whose drain follows
+M2's (a servo with an amplifier) and a cascoded beta multiplier. Neither was built. The design
+takes M2's mirror from 5.8 to 5.7 units and halves the cascode sink, which puts the nominal
+current at 1.81 mA at 1.2 V and 1.97 mA at 1.32 V (schematic).
+
+## A shorter rppd segment broke bias_ref's DRC
+
+Raising the vbuf share first cut XTOPF to 46.5 um in four segments and XBOTF to 175.7 um in six.
+The 29 um pieces of XBOTF raised the resistor heads into the Metal3 tracks above them (M3.b and
+M4.d at the heads of the first and last piece). XBOTF keeps 156 um in 26 um pieces, and XTOPF
+falls to 41 um in two pieces, which gives the same share at 101 kohm instead of 115 kohm.
+
+## Power-down pulls st and vp below vss
+
+When en falls, the header opens and vddr collapses, and the start-up node st and the mirror gate
+vp are driven to -0.14 and -0.12 V through the capacitance that couples them to vddr. Both
+recover within 100 ns of en rising, so the wake-up is not affected. No change was made.
+
 ## Open items
 
 - Headroom at 85 C. The cascode's gate sits at vdd, so x sits at vdd - Vgs3. At ss and 85 C
