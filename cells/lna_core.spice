@@ -18,9 +18,9 @@ XCLE rlm vss cap_cmim w=26u l=26u ; same as XCLA
 * CASCODE GATE
 * The gate sits below vdd by a drop that follows the tail current, and rests at vdd in
 * power-down, when vtail is clamped.
-XRC vdd vcas vss rppd w=0.5u l=8.25u b=0 ; 4.4 kohm, 25 mV at tt
-XMC vcas vtail vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half a tail unit, about 1/72 of the tail current
-XCC vcas vss cap_cmim w=26u l=26u ; 1 pF, holds the gate at AC ground, 4.4 ns with XRC
+XRC vdd vcas vss rppd w=0.5u l=4u b=0 ; 2.2 kohm, 25 mV at tt
+XMC vcas vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one tail unit, about 1/36 of the tail current
+XCC vcas vss cap_cmim w=26u l=26u ; 1 pF, holds the gate at AC ground, 2.2 ns with XRC
 
 * GM BOOST
 XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u ; gm2 12 mS at 0.82 mA, the noise lever

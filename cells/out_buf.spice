@@ -5,8 +5,9 @@ XCC3 d1 gf cap_cmim w=18u l=18u ; 0.49 pF, 0.95 of d1 against the follower gate
 XRB3 vbuf gf vss rppd w=0.5u l=48u b=0 ; 25 kohm, 12 ns with Cc3
 
 * DRAIN FILTER
-XRD vdd dbuf vss rppd w=1u l=0.5u b=0 ; 200 ohm, 0.25 ns with XCD, part of vdd reaches rf_out past d1
-XCD dbuf vss cap_cmim w=29u l=29u ; 1.26 pF
+XRD vdd dbuf vss rppd w=2u l=0.5u b=0 ; 100 ohm, 0.25 ns with XCD, part of vdd reaches rf_out past d1
+XCDA dbuf vss cap_cmim w=29u l=29u ; 2.5 pF in two units, a low drain impedance for the follower
+XCDB dbuf vss cap_cmim w=29u l=29u ; same as XCDA
 
 * FOLLOWER
 XMF dbuf gf rf_out vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 5 mS into 150 fF, narrower than gm alone asks to keep its Cgd off d1

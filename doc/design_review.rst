@@ -308,3 +308,160 @@ bias lines decoupled, and the fault in a patched copy (tt, extracted).
      - note
      - A matched plain common gate with gamma = 1 must give F = 2.
      - tests/test_model.py.
+
+Review of the whole specification
+---------------------------------
+
+The whole circuit with every row met was reviewed by running it as a new user and a designer
+would: a band sweep, 100 mismatch samples at ss_cold, the supply current at 1.32 V, supply
+ripple, large-input bursts, enable toggling, a fast supply ramp and added capacitance at rf_in,
+all with the three drawn blocks extracted. Its plan for the repairs was reviewed in turn (P1
+to P5), and P1, P2 and P5 are entered with the cases that they refine. Figures in the fix
+column come from the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R8
+     - Almost no supply rejection. With 1 V of AC on vdd, rf_out moves by -6.85 dB at
+       2.44 GHz at ss_cold, only 21 dB under the pin-to-output gain, so 6.8 nV/√Hz of supply
+       noise uses the whole NF margin there. P2: one shared RL and R2 filter does not fit the
+       headroom, and filtering one of the two paths alone makes d1 3 to 5 dB worse, because
+       the R2 path through Cc1 and M1 opposes the RL path.
+     - serious
+     - Separate filters of equal RC on RL (split 63 ohm under 682 ohm, 5 pF at the midpoint,
+       so it costs no DC drop) and on R2's rail (41 ohm, 7 pF), a 200 ohm and 1.26 pF filter
+       on the follower's drain, and 1 pF on the cascode gate. The datasheet gives the supply
+       noise density that costs 0.5 dB of NF and the 1 MHz ripple that moves rf_out by 1 mV.
+     - The psrr row of the project (at least 30 dB at every corner, psrr bench). The
+       crossings record holds it at every crossing.
+   * - R9
+     - The band sits on the slope: the -3 dB edge is at 1.82 GHz at tt and 1.58 GHz at
+       ss_cold, and 200 samples at ss_cold reach 12.58 dB of gain and -10.64 dB of S11. NF
+       reaches 6.90 dB at ss_hot.
+     - serious
+     - Not fixed. The filters cost 0.8 dB of gain at ss_cold (design notes, on the RL
+       split), which R2 at 538 ohm only partly repays, and the d1 and boost-node poles did
+       not move. The two ss_cold mismatch rows keep 12 dB and -10 dB, because the aims of
+       13 dB and -12 dB are not met (mismatch record).
+     - The gain_mismatch_ss_cold and s11_mismatch_ss_cold rows, the mismatch record and the
+       frequency response of the datasheet.
+   * - R10
+     - Headroom at 85 C, with the cascode gate at vdd: the tail 12 mV over Vdsat at
+       ss_hot_bcs and M3 34 mV into triode at ff_hot. P1: the three margins add up to
+       vdd - I1·RL - ΣVdsat wherever the gate sits, 129 mV at ff_hot_1v08 against 150 mV.
+     - serious
+     - Partly fixed, open and listed. The cascode gate is vdd minus the drop of a 4.4 kohm
+       rppd carrying half a tail unit's current, with 1 pF to vss; it rests at vdd in
+       power-down. Three attempts on the new topology are in the design notes; the drawn one
+       lifts the least margin from -23 to about -1 mV. The slow end needs a smaller Vgs3 or
+       Vdsat and the fast end a smaller sum.
+     - The headroom row of the project (least margin of M1, M3, the tail and the sink, from
+       device copies driven by node voltages, on the extracted netlists at every corner).
+       tests/test_headroom.py holds each copy's margin to its device's within 0.5 mV on the
+       schematic, and shows a copy on the wrong node reading 50 mV or more away.
+   * - R11
+     - The supply current at tt and 1.32 V is 1.974 mA and 78 of 200 samples pass 2 mA. P5:
+       a perfect M2 replica alone leaves about 22 of 200 over 2 mA, because the reference
+       rises 5% from unequal Vds.
+     - serious
+     - Not fixed, open and listed. Of the 160 uA rise from 1.2 V, M2 takes 78 uA, Iref 4.6%.
+       Three attempts (a longer beta-multiplier pair, a longer M2, M2's replica at its drain
+       level) move it by 8 to 12 uA (design notes). What is left needs a replica whose drain
+       follows M2's and a cascoded beta multiplier.
+     - The idd_high_supply_mismatch row of the project (20 samples at tt and 1.32 V), the
+       idd_active_high_supply row and the mismatch record.
+   * - R12
+     - Large signals are not recorded: at -20 dBm the gain at ss_cold is 5.3 dB down, and a
+       -10 dBm blocker lifts s1 by 155 mV.
+     - minor
+     - Open. The compression point and the blocker recovery are recorded with the last two
+       drawn blocks.
+     - None yet.
+   * - R13
+     - en_ctrl's pdh and pdc carry no wire-load estimate.
+     - minor
+     - 5 fF on pdh and 10 fF on pdc in the top level until en_ctrl is drawn.
+     - The wake_up and idd rows, which run through them.
+   * - R14
+     - The input capacitance budget is unstated: with 200 fF more at rf_in the worst S11 at
+       ss_cold is -11.77 dB.
+     - minor
+     - Open. Recorded with the last two drawn blocks.
+     - None yet.
+   * - R15
+     - Power-down drives st and vp to -0.14 and -0.12 V through the collapse of vddr.
+     - note
+     - Both recover within 100 ns of en rising. No change (design notes).
+     - The wake_up row at ss_cold.
+   * - R16
+     - `make`, the README's main command, fails silently on a fresh clone: the benches
+       print that the layouts are missing and make exits 0.
+     - serious for a new user
+     - The tt target builds the layouts first and stops when a bench's result line carries
+       no figure.
+     - .ci/run runs `make` on its clean clone and fails unless the ac bench printed its
+       gain.
+
+Review of the supply filters and the cascode bias
+-------------------------------------------------
+
+The change for R8 and R10 (the filters, the cascode gate line, the vbuf share, the psrr and
+headroom benches and their rows) was reviewed before lna_core was redrawn, by a reviewer who
+had no part in it, with the specification, the plan and the checkout. It ran the schematic:
+headroom and psrr at the four corners and 13 crossings, ac, noise and sparam at the corners
+and five crossings, 20 mismatch samples at ss_cold and at tt and 1.32 V, wakeup, startup and
+the power-down operating point, with probe copies of the psrr and pd_op benches. Its copy had
+the first cascode sink (a whole tail unit under 2.2 kohm); the drawn design halves the unit and
+doubles the resistor, which keeps the drop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - M3 sits at its saturation edge at ff_hot (-0.1 mV), because the drop under vdd is
+       only 21 to 38 mV from ss_cold to ff_hot. M3 needs about 90 mV there.
+     - serious
+     - Open with R10. A vcas built from below (tail Vdsat, M1's Vds and an M3 Vgs replica)
+       would grow at the fast corners. A drop that follows the tail current cannot tell
+       ss_hot_bcs from ff_hot_1v08, which carry the same current.
+     - The headroom row, on the pending list.
+   * - T2
+     - At ss_hot M1 has 30 mV, 22 mV less than with the gate at vdd, and at ss_hot_bcs the
+       tail has 10 mV and M1 18 mV. M1 and the tail share at most vdd - Vgs3 - s1.
+     - serious
+     - Open with R10. Widening M3 or the tail and M1 lowers Vgs3 or the Vdsats, at a cost on
+       d1's pole and on the match.
+     - The headroom row, on the pending list.
+   * - T3
+     - The stack sum is 132 mV at ff_hot_1v08, under the 150 mV that three margins need.
+     - serious
+     - Open with R10. RL about 6% lower would free about 20 mV for about 0.5 dB of gain,
+       which the gain at ss_cold does not have to spare after the filters.
+     - The headroom row, on the pending list.
+   * - T4
+     - At tt and 1.32 V, 10 of 20 mismatch samples pass 2 mA (1.878 to 2.159 mA), with a
+       nominal of 1.984 mA.
+     - serious
+     - Open with R11. The drawn design moves M2's mirror from 5.8 to 5.7 units and halves the
+       cascode sink, which lowers the nominal by about 15 uA.
+     - The idd_high_supply_mismatch row, on the pending list.
+
+Held in the same review (schematic): the supply rejection at 34.9 to 39.4 dB over the corners
+and crossings, with every filtered node 11 to 12 dB and every bias line 29 to 33 dB under vdd
+at ss_hot_bcs, so no path bypasses the filters; the start-up with a 100 us ramp (vcas at most
+21 mV under vdd, 15.1 dB at the end); the power-down at ff_hot (vcas 55 uV under vdd, 0.63 uA);
+the wake-up at ss_cold (0.318 us); the sink margin (92 mV at ss_hot, 55 mV at ss_hot_bcs); and
+mu_min of 1.10 to 1.14.

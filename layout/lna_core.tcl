@@ -7,10 +7,18 @@ set m3_w 24.0
 set m3_nf 3
 set m2_w 112.0
 set m2_nf 18
-set rl_w 2.0
-set rl_l 5.5
+set mc_w 2.0
+set mc_l 0.5
+set rla_w 4.0
+set rla_l 0.7
+set rlb_w 2.0
+set rlb_l 5.01
 set r2_w 2.0
-set r2_l 3.4
+set r2_l 3.9
+set rf_w 10.0
+set rf_l 1.3
+set rc_w 0.5
+set rc_l 4.0
 set rb1_w 0.5
 set rb1_l 48.0
 set rb2_w 0.5
@@ -19,6 +27,9 @@ set cc1_w 26.0
 set cc1_l 26.0
 set cc2_w 36.0
 set cc2_l 36.0
+set unit_side 26.0
+set cl_units 5
+set cf_units 7
 
 # LIMITS
 set segment_max 26.0   ;# longest straight rppd segment, about one capacitor side
@@ -107,6 +118,7 @@ set res_pad_y 0.24     ;# rppd body end to its contact centre
 set ring_gap 1.0       ;# between ring centre lines of neighbouring devices
 set plate_margin 0.6   ;# cap_cmim bottom plate beyond the MIM
 set top_inset 0.8      ;# cap_cmim top plate inside the bottom plate edge
+set cf_gap 3.0         ;# Cc1 to the top-row Cf unit, which keeps the r2m plate off the boost plate
 
 set finger [snap [expr {$m1_w / $m1_nf}]]
 if {abs($m3_w / $m3_nf - $finger) > 0.01 || $m1_nf % 2} {
@@ -161,9 +173,9 @@ proc col13 {k} {
     expr {$tap_x + $strip_end + $k * $pitch}
 }
 
-set rl_left [expr {$ring13_w + $ring_gap}]
-set rl_x [expr {$rl_left + $rl_w / 2.0 + $res_ring_x}]
-set m2_left [expr {$rl_x + $rl_w / 2.0 + $res_ring_x + $ring_gap}]
+set rlb_left [expr {$ring13_w + $ring_gap}]
+set rlb_x [expr {$rlb_left + $rlb_w / 2.0 + $res_ring_x}]
+set m2_left [expr {$rlb_x + $rlb_w / 2.0 + $res_ring_x + $ring_gap}]
 set ring2_w [expr {$m2_nf * $pitch + 2 * $strip_end + 2 * $tap_x}]
 set m2_diff_bottom 0.5   ;# keeps the ring's pSD 0.3 um off the gates (pSD.j)
 set m2_diff_top [expr {$m2_diff_bottom + $m2_finger}]
@@ -176,10 +188,30 @@ set r2_left [expr {$m2_left + $ring2_w + $ring_gap}]
 set r2_x [expr {$r2_left + $r2_w / 2.0 + $res_ring_x}]
 set row_right [expr {$r2_x + $r2_w / 2.0 + $res_ring_x}]
 
+# Cascode sink and supply resistors, right of R2
+set mc_pitch [expr {$mc_l + 2 * [dict get $rules gate_to_diffcont]}]
+set mc_left [expr {$row_right + $ring_gap}]
+set ring_mc_w [expr {$mc_pitch + 2 * $strip_end + 2 * $tap_x}]
+set ring_mc_h [expr {$mc_w + 2 * $pad_ext + 2 * $tap_y}]
+set mc_source_x [expr {$mc_left + $tap_x + $strip_end}]
+set mc_drain_x [expr {$mc_source_x + $mc_pitch}]
+set mc_gate_x [expr {($mc_source_x + $mc_drain_x) / 2.0}]
+set mc_diff_top [expr {$diff_bottom + $mc_w}]
+set rc_left [expr {$mc_left + $ring_mc_w + $ring_gap}]
+set rc_x [expr {$rc_left + $rc_w / 2.0 + $res_ring_x}]
+set rla_left [expr {$rc_x + $rc_w / 2.0 + $res_ring_x + $ring_gap}]
+set rla_x [expr {$rla_left + $rla_w / 2.0 + $res_ring_x}]
+set rf_left [expr {$rla_x + $rla_w / 2.0 + $res_ring_x + $ring_gap}]
+set rf_x [expr {$rf_left + $rf_w / 2.0 + $res_ring_x}]
+set sink_right [expr {$rf_x + $rf_w / 2.0 + $res_ring_x}]
+
 # rppd contacts, with the ring on y = 0
 set pad_low [expr {$res_ring_y - $res_pad_y}]
-set rl_pad_high [expr {$pad_low + $rl_l + 2 * $res_pad_y}]
+set rlb_pad_high [expr {$pad_low + $rlb_l + 2 * $res_pad_y}]
 set r2_pad_high [expr {$pad_low + $r2_l + 2 * $res_pad_y}]
+set rc_pad_high [expr {$pad_low + $rc_l + 2 * $res_pad_y}]
+set rla_pad_high [expr {$pad_low + $rla_l + 2 * $res_pad_y}]
+set rf_pad_high [expr {$pad_low + $rf_l + 2 * $res_pad_y}]
 
 # DEVICES
 # M1 takes its gate contacts on top and M3 on the bottom, so the two gate straps never
@@ -192,7 +224,7 @@ place xm3 sg13_lv_nmos [expr {$tap_x + $m1_nf * $pitch}] [expr {$diff_bottom - $
 box values 0um 0um ${ring13_w}um ${ring13_h}um
 sg13g2::subconn_guard_draw
 
-place xrl rppd $rl_left 0 w $rl_w l $rl_l bar 0
+place xrlb rppd $rlb_left 0 w $rlb_w l $rlb_l bar 0
 # M2's even strips are its sources, tied to the ring on Metal1 without vias. The
 # generator's own ring comes within 0.22 um of the gates where there is no gate contact,
 # so M2 gets a ring drawn here.
@@ -202,8 +234,17 @@ box values ${m2_left}um 0um [expr {$m2_left + $ring2_w}]um ${ring2_h}um
 sg13g2::subconn_guard_draw
 place xr2 rppd $r2_left 0 w $r2_w l $r2_l bar 0
 
+# A bottom gate contact would sit on XMC's source tie and drain strap, so it has one on top only.
+place xmc sg13_lv_nmos [expr {$mc_left + $tap_x}] [expr {$diff_bottom - $poly_ext}] \
+    w $mc_w l $mc_l nf 1 guard 0 topc 1 botc 0
+box values ${mc_left}um 0um [expr {$mc_left + $ring_mc_w}]um ${ring_mc_h}um
+sg13g2::subconn_guard_draw
+place xrc rppd $rc_left 0 w $rc_w l $rc_l bar 0
+place xrla rppd $rla_left 0 w $rla_w l $rla_l bar 0
+place xrf rppd $rf_left 0 w $rf_w l $rf_l bar 0
+
 # TOP ROW
-set row_top [expr {max($ring13_h, $ring2_h, $rl_l + 2 * $res_ring_y, $r2_l + 2 * $res_ring_y)}]
+set row_top [expr {max($ring13_h, $ring2_h, $rlb_l + 2 * $res_ring_y, $r2_l + 2 * $res_ring_y)}]
 set y_g2 [expr {$row_top + 1.2}]
 set y_g1 [expr {$y_g2 + 1.4}]
 set y_boost [expr {$y_g1 + 1.4}]
@@ -235,28 +276,110 @@ set rb_right [expr {$rb1_left + $rb1_units * ($res_ring_w + $ring_gap) - $ring_g
 # trims the Cc1 to Cgs1 divider and stays off the boost pole.
 set cc1_left [expr {$rb_right + 2.0}]
 set cc1_right [place_cap xcc1 $cc1_left $y_cap $cc1_n $cc1_uw $cc1_ul]
+set cf_top_left [expr {$cc1_right + $cf_gap}]
+place xcf_[expr {$cf_units - 1}] cap_cmim $cf_top_left $y_cap w $unit_side l $unit_side
+
+# CHANNEL
+# Lines from the row to the MIM block, on Metal3 below the vss line
+set y_vcas -1.0
+set y_rlm -1.8
+set y_r2m -2.6
+set grid_top [expr {$y_r2m - 1.0}]
+
+# MIM BLOCK
+# Four units across from Cc2's left edge, under the row. XCC takes the corner under
+# M3's gate, and the last Cf unit sits beside Cc1 in the top row.
+set grid_left $cc2_left
+set unit_size [expr {$unit_side + 2 * $plate_margin}]
+set unit_pitch [expr {$unit_size + $plate_margin}]
+set block {
+    {vcas rlm rlm r2m}
+    {rlm rlm r2m r2m}
+    {rlm r2m r2m r2m}
+}
+array set unit_prefix {vcas xcc rlm xcl r2m xcf}
+array set unit_count {vcas 0 rlm 0 r2m 0}
+proc unit_left {col} {
+    global grid_left unit_pitch
+    expr {$grid_left + $col * $unit_pitch}
+}
+proc unit_top {row} {
+    global grid_top unit_pitch
+    expr {$grid_top - $row * $unit_pitch}
+}
+set rows [llength $block]
+set cols [llength [lindex $block 0]]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $cols} {incr col} {
+        set net [lindex $block $row $col]
+        set name $unit_prefix($net)
+        if {$net ne "vcas"} { append name _$unit_count($net) }
+        incr unit_count($net)
+        place $name cap_cmim [unit_left $col] [expr {[unit_top $row] - $unit_size}] w $unit_side l $unit_side
+    }
+}
+if {$unit_count(vcas) != 1 || $unit_count(rlm) != $cl_units || $unit_count(r2m) != $cf_units - 1} {
+    error "the MIM block must hold XCC, every Cl unit and all Cf units but the top-row one"
+}
+
+# Bottom plates are joined across every gap, top plates only between units of one net.
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $cols} {incr col} {
+        set net [lindex $block $row $col]
+        set x_mid [expr {[unit_left $col] + $unit_size / 2.0}]
+        set y_mid [expr {[unit_top $row] - $unit_size / 2.0}]
+        if {$col + 1 < $cols} {
+            set gap [expr {[unit_left [expr {$col + 1}]] - $plate_margin / 2.0}]
+            rect m5 [expr {$gap - 1.0}] [expr {$y_mid - 2.0}] [expr {$gap + 1.0}] [expr {$y_mid + 2.0}]
+            if {[lindex $block $row [expr {$col + 1}]] eq $net} {
+                rect m6 [expr {$gap - 2.0}] [expr {$y_mid - 2.0}] [expr {$gap + 2.0}] [expr {$y_mid + 2.0}]
+            }
+        }
+        if {$row + 1 < $rows} {
+            set gap [expr {[unit_top [expr {$row + 1}]] + $plate_margin / 2.0}]
+            rect m5 [expr {$x_mid - 2.0}] [expr {$gap - 1.0}] [expr {$x_mid + 2.0}] [expr {$gap + 1.0}]
+            if {[lindex $block [expr {$row + 1}] $col] eq $net} {
+                rect m6 [expr {$x_mid - 2.0}] [expr {$gap - 2.0}] [expr {$x_mid + 2.0}] [expr {$gap + 2.0}]
+            }
+        }
+    }
+}
+
+# The top-row Cf unit reaches the one below it with a strap for each plate, clear of the row.
+set strap_low [expr {max($cf_top_left, [unit_left [expr {$cols - 1}]])}]
+set strap_high [expr {min($cf_top_left, [unit_left [expr {$cols - 1}]]) + $unit_size}]
+set x_r2m [expr {($strap_low + $strap_high) / 2.0}]
+rect m5 [expr {$strap_low + 0.5}] [expr {$grid_top - 1.0}] [expr {$strap_low + 4.0}] [expr {$y_cap + 1.0}]
+rect m6 [expr {$x_r2m - 4.0}] [expr {$grid_top - $top_inset - 1.0}] [expr {$x_r2m + 4.0}] [expr {$y_cap + $top_inset + 1.0}]
 
 # VSS
 # One Metal1 line joins the bottom of every ring.
-hwire m1 0 0 $row_right 0.16
+set x_vss [expr {$sink_right + 1.5}]
+hwire m1 0 0 $x_vss 0.16
 for {set k 0} {$k <= $m2_nf} {incr k 2} {
     rect m1 [expr {[col2 $k] - 0.13}] 0 [expr {[col2 $k] + 0.13}] [expr {$m2_diff_bottom + 0.2}]
 }
+rect m1 [expr {$mc_source_x - 0.13}] 0 [expr {$mc_source_x + 0.13}] [expr {$diff_bottom + 0.2}]
+
+# The MIM bottom plates come up to the vss line beside the row.
+vwire m1 $x_vss 0 $y_rlm
+stack $x_vss $y_rlm {via1 via2 via3 via4}
+vwire m5 $x_vss $y_rlm [expr {$grid_top - 1.0}] 1.0
 
 # X, S1 AND D1 STRAPS
 set y_x $yc13
 set y_s1 [expr {$yc13 - 1.6}]
-set y_d1 [expr {min($rl_pad_high, $diff_top - 0.6)}]
+set y_d1 [expr {min($rlb_pad_high, $diff_top - 0.6)}]
 for {set k 0} {$k <= $nf_13} {incr k} {
     set net [expr {$k % 2 == 0 ? "x" : ($k < $m1_nf ? "s1" : "d1")}]
     via via2 [col13 $k] [set y_$net]
 }
 hwire m3 $y_x [col13 0] [col13 [expr {$nf_13 - 1}]]
 hwire m3 $y_s1 $x_s1 [col13 [expr {$m1_nf - 1}]]
-hwire m3 $y_d1 [col13 [expr {$m1_nf + 1}]] $rl_x
-vwire m3 $rl_x $y_d1 $rl_pad_high
-via via2 $rl_x $rl_pad_high
-rect m2 [expr {$rl_x - 0.4}] [expr {$rl_pad_high - 0.2}] [expr {$rl_x + 0.4}] [expr {$rl_pad_high + 0.2}]
+hwire m3 $y_d1 [col13 [expr {$m1_nf + 1}]] $rlb_x
+vwire m3 $rlb_x $y_d1 $rlb_pad_high
+via via2 $rlb_x $rlb_pad_high
+rect m2 [expr {$rlb_x - 0.4}] [expr {$rlb_pad_high - 0.2}] [expr {$rlb_x + 0.4}] [expr {$rlb_pad_high + 0.2}]
 
 # S1 TO CC2 TOP PLATE
 # TopMetal1 comes down from the top plate to the stack beside M1.
@@ -264,13 +387,50 @@ stack $x_s1 $y_s1 {via3 via4}
 via via5 $x_s1 [expr {$y_s1 + 0.6}]
 vwire m6 $x_s1 [expr {$y_s1 + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
 
-# VDD
-set y_vdd -0.9
+# VCAS
+# M3's gate strap drops straight onto XCC's top plate.
 set m3_gate_x [expr {([col13 $m1_nf] + [col13 $nf_13]) / 2.0}]
-vwire m2 $m3_gate_x [expr {$diff_bottom - 0.27}] $y_vdd
-vwire m2 $rl_x $pad_low $y_vdd 0.6
-vwire m2 $r2_x $pad_low $y_vdd 0.6
-hwire m2 $y_vdd $m3_gate_x $r2_x 0.4
+vwire m2 $m3_gate_x [expr {$diff_bottom - 0.27}] $y_vcas
+stack $m3_gate_x $y_vcas {via2 via3 via4}
+via via5 $m3_gate_x [expr {$y_vcas + 0.6}]
+vwire m6 $m3_gate_x [expr {$y_vcas + 0.6}] [expr {$grid_top - $top_inset - 1.0}] 1.64
+hwire m3 $y_vcas $m3_gate_x $rc_x
+vwire m2 $rc_x $pad_low $y_vcas
+via via2 $rc_x $y_vcas
+hwire m2 $pad_low $mc_drain_x $rc_x
+
+# RLM
+set x_rlm [expr {($rc_x + $rla_x) / 2.0}]
+vwire m2 $rlb_x $pad_low $y_rlm 0.6
+via via2 $rlb_x $y_rlm
+vwire m2 $rla_x $pad_low $y_rlm
+via via2 $rla_x $y_rlm
+hwire m3 $y_rlm $rlb_x $rla_x
+stack $x_rlm $y_rlm {via3 via4}
+via via5 $x_rlm [expr {$y_rlm + 0.6}]
+vwire m6 $x_rlm [expr {$y_rlm + 0.6}] [expr {$grid_top - $top_inset - 1.0}] 1.64
+
+# R2M
+# The stack lands on the strap to the top-row Cf unit.
+vwire m2 $r2_x $pad_low $y_r2m 0.6
+via via2 $r2_x $y_r2m
+vwire m2 $rf_x $pad_low $y_r2m
+via via2 $rf_x $y_r2m
+hwire m3 $y_r2m $r2_x $x_r2m
+stack $x_r2m $y_r2m {via3 via4}
+via via5 $x_r2m [expr {$y_r2m + 0.6}]
+
+# VDD
+set y_vdd [expr {$rc_pad_high + 0.8}]
+foreach x [list $rc_x $rla_x $rf_x] pad [list $rc_pad_high $rla_pad_high $rf_pad_high] {
+    vwire m2 $x $pad $y_vdd
+    via via2 $x $y_vdd
+}
+hwire m3 $y_vdd $rc_x $rf_x 0.4
+
+# VTAIL
+# The gate pad grows upwards to the Metal2 minimum area, clear of the drain strip beside it.
+rect m2 [expr {$mc_gate_x - 0.14}] [expr {$mc_diff_top + 0.075}] [expr {$mc_gate_x + 0.14}] [expr {$mc_diff_top + 0.65}]
 
 # BOOST
 # The boost stack rises into Cc1's top plate just inside the g1 tab, to keep boost short.
@@ -348,8 +508,11 @@ proc res_hint {x bottom w l} {
     set y1 [expr {$bottom + $res_ring_y + $l + 0.43 + 0.18}]
     lappend hints [expr {$x - $w / 2.0 - 0.18}] $y0 [expr {$x + $w / 2.0 + 0.18}] $y1
 }
-res_hint $rl_x 0 $rl_w $rl_l
+res_hint $rlb_x 0 $rlb_w $rlb_l
 res_hint $r2_x 0 $r2_w $r2_l
+res_hint $rc_x 0 $rc_w $rc_l
+res_hint $rla_x 0 $rla_w $rla_l
+res_hint $rf_x 0 $rf_w $rf_l
 foreach x $rb2_x { res_hint $x $y_cap $rb2_w $rb2_seg }
 foreach x $rb1_x { res_hint $x $y_cap $rb1_w $rb1_seg }
 
@@ -358,14 +521,18 @@ net_label x metal3 [col13 0] $y_x
 net_label g1 metal4 [expr {($m1_gate_x + $x_g1) / 2.0}] $y_g1
 net_label g2 metal3 [expr {($m2_gate_x + $x_g2) / 2.0}] $y_g2
 net_label boost metal4 [expr {($r2_x + $x_boost) / 2.0}] $y_boost
+net_label vcas metal3 [expr {($m3_gate_x + $rlb_x) / 2.0}] $y_vcas
+net_label rlm metal3 [expr {($rlb_x + $r2_x) / 2.0}] $y_rlm
+net_label r2m metal3 [expr {($rf_x + $x_r2m) / 2.0}] $y_r2m
 
 # PORTS
 port_label s1 1 metal3 $x_s1 $y_s1
-port_label d1 2 metal3 $rl_x $y_d1
+port_label d1 2 metal3 $rlb_x $y_d1
 port_label vb1 3 metal2 [lindex $rb1_x 0] $rb1_start
 port_label vb2 4 metal2 [lindex $rb2_x 0] $rb2_start
-port_label vdd 5 metal2 $m3_gate_x $y_vdd
-port_label vss 6 metal1 [expr {$row_right / 2.0}] 0
+port_label vtail 5 metal2 $mc_gate_x [expr {$mc_diff_top + 0.22}]
+port_label vdd 6 metal3 $rla_x $y_vdd
+port_label vss 7 metal1 [expr {$row_right / 2.0}] 0
 
 select top cell
 property MASKHINTS_EXTBLOCK $hints

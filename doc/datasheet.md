@@ -34,16 +34,17 @@ ranges that the corners leave out are run by `make crossings`.
 ## Block diagram
 
 ```
- vdd ─────┬──────────────┬──────────────────┬────────────────────┐
-          RL             R2                 │                    en_ctrl ── header ── vddr
-          │              │                  │                    (inverters, bias clamps)
-    d1 ───┤          boost ── Cc1 ── g1     │                       │
-          M3 (gate at vdd)         │        out_buf                bias_ref (beta multiplier,
-          M1 ◄── g1 ── Rb1 ── vb1  │        Cc3 from d1, Rb3 to vbuf  start-up, mirrors, replicas)
-          │                        │        NMOS follower ── rf_out ── 150 fF
- rf_in ── s1 ── Cc2 ── g2 ── M2 ───┘        sink on vsink
-          │             Rb2 to vb2
-          lna_tail (vtail)
+ vdd ──┬──────────────┬───────────────┬──────────────┬──────────────────┐
+       RLa            Rf              Rc             Rd                 en_ctrl ── header ── vddr
+       ├─ rlm ─ Cl    ├─ r2m ─ Cf     ├─ vcas ─ Ccas ├─ dbuf ─ Cd       (inverters, bias clamps)
+       RLb            R2              │  sink (vtail) │                    │
+    d1 ┤          boost ── Cc1 ── g1  │              out_buf             bias_ref (beta multiplier,
+       M3 (gate at vcas)      │       │              Cc3 from d1, Rb3    start-up, mirrors, replicas)
+       M1 ◄── g1 ── Rb1 ── vb1│                      NMOS follower ── rf_out ── 150 fF
+       │                      │                      sink on vsink
+ rf_in ── s1 ── Cc2 ── g2 ── M2
+       │             Rb2 to vb2
+       lna_tail (vtail)
 ```
 
 lna_core, lna_tail and bias_ref are drawn and every row runs on their extracted netlists
