@@ -46,7 +46,7 @@ XRS vsink vsink vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XTOP1 vddr vb1 vss rppd w=0.5u l=25u b=0 ; 13 kohm, with XBOT1 sets the s1 share
 XBOT1 vb1 nd1 vss rppd w=0.5u l=25u b=0 ; 13 kohm, s1 shares the headroom between M1 and the tail at ss and 85 C
 XR1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; M1 density at 22 uA
-XTOPF vddr vbuf vss rppd w=0.5u l=41u b=0 ; 21 kohm, with XBOTF sets the rf_out share
+XTOPF vddr vbuf vss rppd w=0.5u l=32.7u b=0 ; 17 kohm, with XBOTF sets the rf_out share
 XBOTF vbuf ndf vss rppd w=0.5u l=156u b=0 ; 80 kohm, the sink 50 mV over its knee at ss and 85 C
 XRF ndf ndf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near the follower density at 7 uA
 .ends bias_ref

@@ -8,7 +8,7 @@ XM3 d1 vcas x vss sg13_lv_nmos w=24u l=0.13u ng=3 as=4.56p ad=5.76p ps=25.14u pd
 * RL is split, and the MIM at its midpoint filters the supply with the same RC as R2's rail,
 * so the RL and R2 paths from vdd to d1 keep the balance in which they cancel.
 XRLA vdd rlm vss rppd w=4u l=0.7u b=0 ; 63 ohm, 0.3 ns with Cl
-XRLB rlm d1 vss rppd w=2u l=5.01u b=0 ; 682 ohm, RL 745 ohm in all
+XRLB rlm d1 vss rppd w=2u l=5.25u b=0 ; 713 ohm, RL 776 ohm in all
 XCLA rlm vss cap_cmim w=26u l=26u ; Cl 5 pF in five units
 XCLB rlm vss cap_cmim w=26u l=26u ; same as XCLA
 XCLC rlm vss cap_cmim w=26u l=26u ; same as XCLA

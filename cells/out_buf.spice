@@ -10,7 +10,7 @@ XCDA dbuf vss cap_cmim w=29u l=29u ; 2.5 pF in two units, a low drain impedance 
 XCDB dbuf vss cap_cmim w=29u l=29u ; same as XCDA
 
 * FOLLOWER
-XMF dbuf gf rf_out vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 5 mS into 150 fF, narrower than gm alone asks to keep its Cgd off d1
+XMF dbuf gf rf_out vss sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=49.40u pd=38.28u ; narrower than gm alone asks, since every fF at gf costs about 0.05 dB through Cc3
 XMS rf_out vsink vss vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; 0.48 mA, the 150 fF load current at the intercept, L 1 to match its replica
 
 .ends out_buf

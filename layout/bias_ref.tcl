@@ -368,7 +368,7 @@ set resistors {
     xrsil rsil 261 0.5 10 0.7 0.7
     xtop1 rppd 25 0.5 1 1.4 0.3
     xbot1 rppd 25 0.5 1 1.4 0.3
-    xtopf rppd 41 0.5 2 1.2 0.3
+    xtopf rppd 32.7 0.5 2 1.2 0.3
     xbotf rppd 156 0.5 6 1.2 0.3
 }
 

@@ -12,7 +12,7 @@ set mc_l 0.5
 set rla_w 4.0
 set rla_l 0.7
 set rlb_w 2.0
-set rlb_l 5.01
+set rlb_l 5.25
 set r2_w 2.0
 set r2_l 3.9
 set rf_w 10.0
