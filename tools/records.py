@@ -17,7 +17,7 @@ CROSSINGS = "records/crossings.toml"
 MISMATCH = "records/mismatch.toml"
 LOCK_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
-MARGIN_MIN_V = 0.05  # saturation margin asked of M1, M3 and the tail
+MARGIN_MIN_MV = 50.0  # saturation margin asked of M1, M3, the tail and the sink
 
 
 class RecordError(Exception):
@@ -120,18 +120,20 @@ def cell(values, name, row=None):
 def crossings(output):
     corners = [name for name in corner_names(CROSSINGS) if name not in LOCK_CORNERS]
     cold = [name for name in corners if "cold" in name]
-    plain = ["ac", "noise", "sparam", "idd", "wakeup", "startup"]
+    plain = ["ac", "noise", "sparam", "psrr", "idd", "wakeup", "startup"]
     out = ROOT / "build/records/crossings"
     figures, _ = simulate(CROSSINGS, plain, corners, out / "plain", ["--samples", "0"])
     tone, _ = simulate(CROSSINGS, ["two_tone"], cold, out / "two_tone", ["--samples", "0"])
     figures.update(tone)
     everywhere = list(LOCK_CORNERS) + corners
-    margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom", ["--schematic"])
+    margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom", ["--samples", "0"])
+    schematic_margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom_schematic",
+                                ["--schematic", "--samples", "0"])
     fast = [corner for corner in everywhere if corner.startswith("ff")]
     power_down, _ = simulate(CROSSINGS, ["pd_op", "idd"], fast, out / "pd_op")
     lines = ["# Crossings record", "",
-             header("make crossings", netlist_note()) + " The headroom table is from the schematic "
-             "(signoff sim --schematic), because it reads device operating points.", "",
+             header("make crossings", netlist_note()) + " The second headroom table is from the "
+             "schematic (signoff sim --schematic).", "",
              "The crossings join the slow and fast ends of the MOS, resistor and capacitor corners, the "
              "supply and the temperature in the combinations that the lock's four corners leave out. "
              "Each figure is the bench's own at that corner, held to the row's limit. The two-tone "
@@ -140,6 +142,9 @@ def crossings(output):
              "each current moves over the ranges rather than a verdict on those rows.", ""]
     failed = sorted({f"{bench} {corner}" for bench in plain for corner in corners
                      if (bench, corner) not in figures} |
+                    {f"headroom {corner}" for corner in everywhere if ("headroom", corner) not in margins} |
+                    {f"headroom {corner} (schematic)" for corner in everywhere
+                     if ("headroom", corner) not in schematic_margins} |
                     {f"two_tone {corner}" for corner in cold if ("two_tone", corner) not in figures})
     lines += ["## Rows", "", "| Row | Limit | Unit | " + " | ".join(corners) + " |",
               "|---|---|---|" + "---|" * len(corners)]
@@ -154,20 +159,22 @@ def crossings(output):
                 line.append(cell(figures.get((row["bench"], corner)), row["figure"], row))
         lines.append("| " + " | ".join(line) + " |")
     lines += ["", "## Headroom", "",
-              f"Drain-source voltage over the device's own Vdsat, in V. M1, M3 and the tail are held to "
-              f"{MARGIN_MIN_V:g} V. The follower's sink is shown beside them.", "",
-              "| Corner | M1 | M3 | tail | sink |", "|---|---|---|---|---|"]
-    for corner in everywhere:
-        values = margins.get(("headroom", corner))
-        entries = []
-        for name in ("m1_margin_v", "m3_margin_v", "tail_margin_v", "sink_margin_v"):
-            text = cell(values, name)
-            if values is not None and name in values and name != "sink_margin_v" \
-                    and values[name] < MARGIN_MIN_V:
-                text += " **short**"
-            entries.append(text)
-        lines.append(f"| {corner} | " + " | ".join(entries) + " |")
-    lines += ["", "## DC levels", "",
+              f"Drain-source voltage over the device's own Vdsat, in mV, from the headroom bench's device "
+              f"copies. Each is held to {MARGIN_MIN_MV:g} mV. The first table is on the netlists above, "
+              f"the second on the schematic of every block.", ""]
+    for title, table in (("Extracted core, tail and reference", margins), ("Schematic", schematic_margins)):
+        lines += [f"### {title}", "", "| Corner | M1 | M3 | tail | sink |", "|---|---|---|---|---|"]
+        for corner in everywhere:
+            values = table.get(("headroom", corner))
+            entries = []
+            for name in ("m1_margin_mv", "m3_margin_mv", "tail_margin_mv", "sink_margin_mv"):
+                text = cell(values, name)
+                if values is not None and name in values and values[name] < MARGIN_MIN_MV:
+                    text += " **short**"
+                entries.append(text)
+            lines.append(f"| {corner} | " + " | ".join(entries) + " |")
+        lines.append("")
+    lines += ["## DC levels", "",
               "Operating point of the ac bench at each crossing, in V. The lock's corners are in the "
               "CI run.", "", "| Corner | s1 | rf_out |", "|---|---|---|"]
     for corner in corners:
@@ -210,11 +217,12 @@ def mismatch(output, samples, tone_samples):
             if "samples" in spec:
                 specs[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
                                        "unit": spec.get("unit", ""), "stretch": False,
-                                       "bench": spec["figure"].split(".")[0], "figure": spec["figure"]}
-    runs = [("tt", "tt", ["ac", "sparam", "idd"], samples, []),
-            ("tt", "tt at 1.32 V", ["idd"], samples, ["--at", "vdd=1.32"]),
-            ("ss_cold", "ss_cold", ["ac", "sparam"], samples, []),
-            ("ss_cold", "ss_cold", ["two_tone"], tone_samples, [])]
+                                       "bench": spec["figure"].split(".")[0], "figure": spec["figure"],
+                                       "at": spec.get("at", {})}
+    runs = [("tt", "tt", ["ac", "sparam", "idd"], samples, {}),
+            ("tt", "tt at 1.32 V", ["idd"], samples, {"vdd": 1.32}),
+            ("ss_cold", "ss_cold", ["ac", "sparam"], samples, {}),
+            ("ss_cold", "ss_cold", ["two_tone"], tone_samples, {})]
     lines = ["# Mismatch record", "",
              header("make mc", netlist_note()) + " Each sample is one fixed-seed draw of the "
              "command's mismatch models. A row is listed under the corner where its samples ran, "
@@ -222,16 +230,18 @@ def mismatch(output, samples, tone_samples):
              "| Corner | Row | Limit | Unit | Samples | Mean | Sigma | Mean + 3 sigma | Worst | Outside |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
-    for number, (corner, label, benches, count, extra) in enumerate(runs):
+    for number, (corner, label, benches, count, at) in enumerate(runs):
         folder = ROOT / f"build/records/mismatch/run{number}"
+        extra = ["--at", ",".join(f"{key}={value:g}" for key, value in at.items())] if at else []
         _, run = simulate(MISMATCH, benches, [corner], folder, ["--samples", str(count), *extra])
         if run.returncode not in (0, 1):
             failed.append(f"signoff sim of {' '.join(benches)} at {label} exited with {run.returncode}")
         values = sample_values(folder)
         listed = set()
         for name, spec in specs.items():
-            # rows that hold the same figure over the same samples are listed once
-            if spec["bench"] not in benches or spec["figure"] in listed:
+            # rows that hold the same figure over the same samples are listed once, and a row
+            # held at a fixed supply only under the run at that supply
+            if spec["bench"] not in benches or spec["figure"] in listed or spec["at"] != at:
                 continue
             listed.add(spec["figure"])
             found = values.get(name, [])

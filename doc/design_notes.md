@@ -330,6 +330,40 @@ M2's (a servo with an amplifier) and a cascoded beta multiplier. Neither was bui
 takes M2's mirror from 5.8 to 5.7 units and halves the cascode sink, which puts the nominal
 current at 1.81 mA at 1.2 V and 1.97 mA at 1.32 V (schematic).
 
+## A cascode on M2 made the boost node slower
+
+To raise the boost-node pole (near 2.1 GHz, with about 180 fF against R2 || ro2 of 414 ohm at
+tt, model bench block matrices), we tried a 56 um cascode on M2 with its gate on vb1 and 1 pF
+of decoupling, in a proxy of the drawn core. It removes Cgd2's Miller part (about 80 fF) and
+lifts M2's output resistance, but the new node under the cascode adds its own lag, and A's
+phase at 2.44 GHz fell from 131 to 113 degrees at tt. S11 went to -12.0 dB at tt and -7.8 dB
+at ss_cold with M2's current restored (mirror at 7.5 units), and to -8.3 dB at ss_cold with R2
+lowered to 414 ohm. M2 also lost 30% of its current at the same vb2, because its Vds fell from
+0.76 to about 0.3 V. The cascode was not kept. The boost pole is set by M2's own fT at 0.8 mA,
+and the 2 mA row leaves no current to move it.
+
+## Gain at ss_cold over mismatch follows the reference current
+
+With the filters in, 20 mismatch samples at ss_cold reached 11.90 dB of gain (sample 16, with
+the whole circuit extracted but out_buf and en_ctrl), under the 12 dB of the project's row.
+Over 100 samples the gain had a sigma of 0.61 dB and correlated with the supply current at
+0.97, and the current spread by 4.9% (sigma). At -40 C the beta multiplier runs near weak
+inversion, where a pair offset dV moves Iref by dV over n·Ut·ln K, about 5.5% for 3 mV, and
+every gm follows. A pair four times larger cut the current spread only to 4.0% and lowered
+the nominal gain by 0.34 dB, because the mirror devices and the replicas spread too. We took
+the gain back in the nominal instead:
+
+- A larger Cc3 (1 pF) lifts the Cc3 divider by 0.3 dB, but its bottom plate adds about 8 fF at
+  gf, and each fF at gf costs about 0.05 dB through Cc3. Cc3 stays at 0.49 pF.
+- The follower at 36 um instead of 48 um takes 7 fF off gf and gives 0.2 dB. Its sink keeps
+  50 mV over its knee with the vbuf share raised (XTOPF at 17 kohm).
+- RL at 776 ohm in all (XRLB at 713 ohm) gives 0.45 dB and costs M3 16 mV at ff_hot.
+- The follower drain filter at 100 ohm and 2.5 pF instead of 200 ohm and 1.26 pF gives 0.1 dB,
+  because the drain is a better AC ground at the same RC.
+
+The gain at ss_cold is then 13.80 dB nominal and 12.35 dB in the worst of the 20 samples
+(signoff sim, extracted core, tail and reference). S11 in that sample is -10.40 dB.
+
 ## A shorter rppd segment broke bias_ref's DRC
 
 Raising the vbuf share first cut XTOPF to 46.5 um in four segments and XBOTF to 175.7 um in six.
