@@ -23,13 +23,13 @@ XMC vcas vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XCC vcas vss cap_cmim w=26u l=26u ; 1 pF, holds the gate at AC ground, 2.2 ns with XRC
 
 * GM BOOST
-XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u ; gm2 12 mS at 0.82 mA, the noise lever
+XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u ; gm2 11 mS at 0.78 mA, the noise lever
 XR2 r2m boost vss rppd w=2u l=3.9u b=0 ; 538 ohm, A near 2.5 with ro2, the boost pole lag trims the match
 XCC1 boost g1 cap_cmim w=26u l=26u ; 1 pF against Cgs1 keeps 0.9 of A
 XRB1 vb1 g1 vss rppd w=0.5u l=48u b=0 ; 25 kohm, 25 ns with Cc1
 
 * R2 RAIL
-XRF vdd r2m vss rppd w=10u l=1.3u b=0 ; 41 ohm, 33 mV at 0.82 mA
+XRF vdd r2m vss rppd w=10u l=1.3u b=0 ; 41 ohm, 32 mV at 0.78 mA
 XCFA r2m vss cap_cmim w=26u l=26u ; Cf 7 pF in seven units, 0.3 ns with XRF
 XCFB r2m vss cap_cmim w=26u l=26u ; same as XCFA
 XCFC r2m vss cap_cmim w=26u l=26u ; same as XCFA

@@ -11,7 +11,9 @@ biases it, an enable path powers it down, and a source follower drives the mixer
 The technique was first shown in 28 nm FD-SOI with back-gate bias at 0.6 V ("An Ultra-Low
 Power 28 nm FD-SOI Low Noise Amplifier Based on Channel Aware Receiver System Analysis",
 section 4.1). Here both gates are AC-coupled and biased from the reference at 1.2 V, and a
-cascode takes the extra headroom.
+cascode takes the extra headroom. RL, R2, the cascode gate and the follower's drain return to
+vdd through RC filters, which hold the supply rejection referred to the pin at 30 dB or more at
+2.44 GHz (psrr row).
 
 The core (lna_core), the tail (lna_tail) and the reference (bias_ref) are drawn by Magic
 scripts from the kit's device generators, and every row runs on their extracted netlists.
@@ -51,7 +53,7 @@ noise benches with the block changed, extracted).
 
 | Cell | Contents | Current at tt (design split) |
 |---|---|---|
-| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.78 mA, cascode sink 6 uA |
+| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.78 mA, cascode sink 12 uA |
 | lna_tail | NMOS sink of M1's current | 0.44 mA |
 | out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.49 mA |
 | bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors and replicas | 0.1 mA |
@@ -123,8 +125,9 @@ signoff/pending.
 ## Model
 
 model/ is a Python package (numpy, scipy and scikit-rf) that solves the small-signal circuit
-of the whole LNA from named elements: gm1, gmb1 and gds1, the cascode, RL, gm2, R2 and ro2,
-the tail and the follower, with each block's capacitance matrix as simulated. It gives the
+of the whole LNA from named elements: gm1, gmb1 and gds1, the cascode and its gate line, RL's
+two parts, gm2, R2 and ro2, R2's rail resistor, the tail, and the follower with its drain
+filter, with each block's capacitance matrix as simulated. It gives the
 gain, input impedance, S11, noise figure, a third-order Volterra intercept and the Friis
 sensitivity through the available gain. Its bench (`model` in signoff/coldwake.toml) runs the
 whole circuit and then each block alone with its nets forced to the operating point, at the

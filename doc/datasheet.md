@@ -118,6 +118,30 @@ about 0.6 dB above that minimum in the band. The S11 notch sits at 1.6 GHz at tt
 at the slow corners and in band only at ff_hot (frequency sweep of records/plots.toml,
 `make plots`, transistors).
 
+## Supply rejection
+
+RL, R2 and the follower's drain return to vdd through RC filters of 0.25 to 0.3 ns, and the
+cascode gate through 2.2 kohm and 1 pF. RL's filter is folded into RL (63 ohm under 713 ohm,
+5 pF at the midpoint), so it costs no DC drop, and R2's rail (41 ohm, 7 pF) has the same RC,
+because the R2 path through Cc1 and M1 opposes the direct RL path at d1 and the two must be
+filtered alike to keep that balance. The follower's drain (100 ohm, 2.5 pF) needs its own
+filter, since part of the supply reaches rf_out without passing d1.
+
+| Figure (psrr bench) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Pin-referred rejection at 2.44 GHz (dB) | 36.4 | 34.5 | 34.7 | 37.2 |
+| vdd to rf_out at 2.44 GHz (dB) | -20.3 | -20.7 | -20.9 | -20.1 |
+| vdd noise near 2.44 GHz that costs 0.5 dB of NF (nV/√Hz) | 22.6 | 20.4 | 23.5 | 22.9 |
+| vdd to rf_out at 1 MHz (dB) | -2.6 | -2.7 | -2.7 | -2.5 |
+| 1 MHz ripple that moves rf_out by 1 mV (mV) | 1.35 | 1.37 | 1.36 | 1.33 |
+
+The supply noise density near 2.44 GHz must stay under 20 nV/√Hz (ss_cold, the worst corner)
+for the noise figure to rise by 0.5 dB or less. Below about 100 MHz the filters do nothing,
+and rf_out follows vdd at about 0.74 V/V through the vbuf divider, so low-frequency ripple
+reaches the mixer input nearly whole. The figures come from the psrr bench at the four corners
+in @RUN@ (extracted core, tail and reference). The crossings record gives the rejection at
+every crossing.
+
 ## Wake-up and intercept
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
@@ -134,13 +158,15 @@ products sit near -84 dBV.
 ## Model
 
 The model (model/, Python) solves the small-signal circuit of the whole LNA from named
-elements: gm1, gmb1 and gds1 of M1, the cascode's gm3 and gds3, RL, gm2, gds2 and R2 of the
-boost, the bias resistors, the tail's output conductance, the follower's gm and its
-body-and-output conductance, the sink, and the reference's conductance at its five bias
-lines. Capacitances enter as the measured capacitance matrix of each block, so Cgs1, Cgd1,
+elements: gm1, gmb1 and gds1 of M1, the cascode's gm3, gmb3 and gds3 with its gate line (Rc
+and the sink's gm from vtail), RL's two parts (RLa and RLb), gm2, gds2 and R2 of the boost with
+R2's rail resistor Rf, the bias resistors, the tail's output conductance, the follower's gm,
+gmb and gds with its drain resistor Rd, the sink, and the reference's conductance at its five
+bias lines. Capacitances enter as the measured capacitance matrix of each block, so Cgs1, Cgd1,
 Cc1, Cc2, Cgd2 and every layout coupling are held as simulated. The noise figure adds the
-short-circuit noise currents of M1, M3, RL, the boost node, the two gates, the tail, the
-follower and the reference's lines through the same circuit. The intercept comes from the
+short-circuit noise currents of M1, M3, RLa, RLb, M2, R2, Rf, the cascode gate line, the two
+gates, the tail, the follower, its sink and drain resistor, and the reference's lines through
+the same circuit. The intercept comes from the
 third-order Volterra solution of the same circuit with Taylor coefficients of M1 (in its
 gate, source and drain), M3, M2, the tail and the follower (in its gate and source), so the
 follower's vgs swing carries the 150 fF load current.
