@@ -346,10 +346,13 @@ column come from the run named there.
        ss_cold, and 200 samples at ss_cold reach 12.58 dB of gain and -10.64 dB of S11. NF
        reaches 6.90 dB at ss_hot.
      - serious
-     - Not fixed. The filters cost 0.8 dB of gain at ss_cold (design notes, on the RL
-       split), which R2 at 538 ohm only partly repays, and the d1 and boost-node poles did
-       not move. The two ss_cold mismatch rows keep 12 dB and -10 dB, because the aims of
-       13 dB and -12 dB are not met (mismatch record).
+     - Not fixed. The filters cost about 0.8 dB of gain at ss_cold, and RL at 776 ohm in all,
+       a 36 um follower and a lower-impedance follower drain filter took 0.45 dB of it back,
+       so the gain at ss_cold is 13.78 dB against 14.12 dB before (extracted). The poles did
+       not move. The boost node holds about 180 fF against R2 || ro2 of 414 ohm (a pole near
+       2.1 GHz), and a cascode on M2 that removes Cgd2's Miller part slowed it further
+       (design notes). The two ss_cold mismatch rows keep 12 dB and -10 dB, because the aims
+       of 13 dB and -12 dB are not met (mismatch record: @MC@).
      - The gain_mismatch_ss_cold and s11_mismatch_ss_cold rows, the mismatch record and the
        frequency response of the datasheet.
    * - R10
@@ -357,11 +360,12 @@ column come from the run named there.
        ss_hot_bcs and M3 34 mV into triode at ff_hot. P1: the three margins add up to
        vdd - I1·RL - ΣVdsat wherever the gate sits, 129 mV at ff_hot_1v08 against 150 mV.
      - serious
-     - Partly fixed, open and listed. The cascode gate is vdd minus the drop of a 4.4 kohm
-       rppd carrying half a tail unit's current, with 1 pF to vss; it rests at vdd in
-       power-down. Three attempts on the new topology are in the design notes; the drawn one
-       lifts the least margin from -23 to about -1 mV. The slow end needs a smaller Vgs3 or
-       Vdsat and the fast end a smaller sum.
+     - Partly fixed, open and listed. The cascode gate is vdd minus the drop of a 2.2 kohm
+       rppd carrying one tail unit's current, with 1 pF to vss; it rests at vdd in power-down.
+       The least margin over the four corners is -10 mV (M3 at ff_hot, extracted), against
+       -34 mV before, and the tail keeps about 13 mV at ss_hot_bcs. Three attempts on the new
+       topology are in the design notes. The slow end needs a smaller Vgs3 or Vdsat and the
+       fast end a smaller sum.
      - The headroom row of the project (least margin of M1, M3, the tail and the sink, from
        device copies driven by node voltages, on the extracted netlists at every corner).
        tests/test_headroom.py holds each copy's margin to its device's within 0.5 mV on the

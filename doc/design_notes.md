@@ -306,7 +306,9 @@ ss_hot_bcs, because the tail current is nearly the same at ss_hot_bcs and ff_hot
 diode stack of attempt 2 follows the threshold, but two diodes at 2u/0.5u put vcas at 0.76 to
 0.95 V, far under what M1 needs. A lower tail current lowers every Vdsat and I1·RL, but it takes
 0.85 dB of gain and 1.2 dB of S11 margin at ss_cold, where both are least. Attempt 1 is drawn,
-because it lifts the least margin from -23 to -1 mV. The headroom row stays on the pending list.
+because it lifts the least margin from -23 to -1 mV. RL was later raised to 776 ohm for the gain
+over mismatch at ss_cold (note below), which takes M3 at ff_hot back to -10 mV on the drawn
+core (signoff run). The headroom row stays on the pending list.
 What is left is about 50 mV at ss_hot_bcs, which needs a smaller Vgs3 (M3 wider, at a cost on
 d1's pole) or Vdsat1 and Vdsat of the tail (wider devices on s1, at a cost in the match).
 
