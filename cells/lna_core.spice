@@ -16,11 +16,14 @@ XCLD rlm vss cap_cmim w=26u l=26u ; same as XCLA
 XCLE rlm vss cap_cmim w=26u l=26u ; same as XCLA
 
 * CASCODE GATE
-* The gate sits below vdd by a drop that follows the tail current, and rests at vdd in
-* power-down, when vtail is clamped.
-XRC vdd vcas vss rppd w=0.5u l=4u b=0 ; 2.2 kohm, 25 mV at tt
-XMC vcas vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one tail unit, about 1/36 of the tail current
-XCC vcas vss cap_cmim w=26u l=26u ; 1 pF, holds the gate at AC ground, 2.2 ns with XRC
+* vcas sits one PMOS Vsg above vb1, M1's own gate level, so x follows s1 and M1 keeps its Vds
+* at every corner, while M3 takes what RL's drop leaves. Where that level passes vdd (the slow
+* corners at 1.08 V) vcas rests on XRC at vdd. XMC opens the branch when vtail is clamped in
+* power-down, so vcas rests at vdd then too.
+XRC vdd vcas vss rppd w=0.5u l=200u b=0 ; 100 kohm, about 0.1 uA through XPL at tt
+XPL nmc vb1 vcas vcas sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; its own well on vcas, so no body effect
+XMC nmc vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one tail unit, a switch at this current
+XCC vcas vss cap_cmim w=26u l=26u ; 1 pF, holds the gate at AC ground
 
 * GM BOOST
 XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u ; gm2 11 mS at 0.78 mA, the noise lever
