@@ -360,12 +360,11 @@ column come from the run named there.
        ss_hot_bcs and M3 34 mV into triode at ff_hot. P1: the three margins add up to
        vdd - I1·RL - ΣVdsat wherever the gate sits, 129 mV at ff_hot_1v08 against 150 mV.
      - serious
-     - Partly fixed, open and listed. The cascode gate is vdd minus the drop of a 2.2 kohm
-       rppd carrying one tail unit's current, with 1 pF to vss; it rests at vdd in power-down.
-       The least margin over the four corners is -10 mV (M3 at ff_hot, extracted), against
-       -34 mV before, and the tail keeps about 13 mV at ss_hot_bcs. Three attempts on the new
-       topology are in the design notes. The slow end needs a smaller Vgs3 or Vdsat and the
-       fast end a smaller sum.
+     - Partly fixed, open and listed. The cascode gate sits one PMOS Vsg above vb1, fed from
+       vdd through 100 kohm and switched off with vtail, with 1 pF to vss, so x follows s1 at
+       the fast corners and vcas rests at vdd at the slow ones and in power-down. @HEADROOM@
+       Four attempts on the new topology are in the design notes. The slow end needs a smaller
+       Vgs3 or Vdsat and the fast end a smaller sum.
      - The headroom row of the project (least margin of M1, M3, the tail and the sink, from
        device copies driven by node voltages, on the extracted netlists at every corner).
        tests/test_headroom.py holds each copy's margin to its device's within 0.5 mV on the
@@ -469,3 +468,65 @@ at ss_hot_bcs, so no path bypasses the filters; the start-up with a 100 us ramp 
 21 mV under vdd, 15.1 dB at the end); the power-down at ff_hot (vcas 55 uV under vdd, 0.63 uA);
 the wake-up at ss_cold (0.318 us); the sink margin (92 mV at ss_hot, 55 mV at ss_hot_bcs); and
 mu_min of 1.10 to 1.14.
+
+Review of the cascode gate from vb1
+-----------------------------------
+
+The first cascode bias drew its drop from the tail current, which is nearly the same at
+ss_hot_bcs and ff_hot_1v08 and so took from M1 at the slow corners what it gave M3 at the fast
+ones. The drawn bias sets vcas one PMOS Vsg above vb1 (XPL, fed through 100 kohm, switched by
+XMC on vtail). It was reviewed before the core was redrawn, by a reviewer who had no part in it,
+on the schematic: headroom at the four corners and 13 crossings, with 20 mismatch samples at
+ff_hot, ss_hot_bcs and sf_hot; psrr at six corners; sparam at ss_cold and ff_hot; and probe
+copies of the wakeup, idd and startup benches that follow vcas and the node under XPL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - M1's Vds is about Vgs1 + Vsg of XPL - Vgs3, so a fast PMOS under a slow NMOS starves
+       M1: at sf_hot vcas sits 21 mV under vdd and M1 has 34 mV, against 51 mV with vcas at
+       vdd, and 26 to 42 mV over 20 samples.
+     - serious
+     - Open with R10. An offset taken from an NMOS (x from an M1 replica and an M3 Vgs
+       replica above it) would not see the PMOS corner. The PMOS bias is kept, because it
+       lifts the least margin of M1 and M3 over every corner and crossing against the
+       drop that followed the tail current (design notes).
+     - The headroom row, on the pending list; the crossings record.
+   * - V2
+     - XPL's trickle current through 100 kohm leaves vcas 4 mV under vdd at ss_hot, and M1
+       at 48.5 mV against 51.8 mV with vcas at vdd.
+     - minor
+     - Open with V1.
+     - The headroom row.
+   * - V3
+     - M3 keeps only 35 mV at ff_hot and 18 mV at ff_hot_1v08, where the stack's sum is
+       116 mV; at ff_hot M1 and M3 share 92 mV while the tail holds 158 mV, because s1 rises
+       with the supply.
+     - serious
+     - Open with R10. An s1 set from a tail replica instead of a share of vddr would give the
+       tail's excess at 1.32 V to M1 and M3; ff_hot_1v08 needs a smaller I1·RL or Vdsat.
+     - The headroom row, on the pending list.
+   * - V4
+     - Over 20 samples at ff_hot M3 spreads from 17 to 55 mV (sigma 11 mV), from d1 (I1·RL)
+       rather than from XPL (vcas sigma 2.3 mV).
+     - serious
+     - Open with V3. The fix must leave about 35 mV of mismatch allowance for M3.
+     - The headroom row.
+   * - V5
+     - At ss_hot_bcs the tail has 12 mV (1 to 20 mV over 20 samples) and M1 30 to 45 mV, with
+       vcas at vdd, so the change has no effect there.
+     - serious
+     - Open with R10. A smaller Vgs3 or Vdsat.
+     - The headroom row, on the pending list.
+
+Held in the same review (schematic): wake-up at ss_cold (vcas dips 2 mV, 0.323 us) and at
+ff_hot (a 45 mV dip 73 ns after the edge, back within 5 mV by 0.2 us, 0.159 us); power-down at
+ff_hot (vcas 2.6 mV under vdd, 0.615 uA); the slow supply ramp (15.7 dB at ss_cold); supply
+rejection of 35.6 to 40.1 dB; S11 of -16.9 dB at ss_cold and mu_min of 1.10 or more.

@@ -9,6 +9,8 @@ set m2_w 112.0
 set m2_nf 18
 set mc_w 2.0
 set mc_l 0.5
+set pl_w 2.0
+set pl_l 0.5
 set rla_w 4.0
 set rla_l 0.7
 set rlb_w 2.0
@@ -18,7 +20,7 @@ set r2_l 3.9
 set rf_w 10.0
 set rf_l 1.3
 set rc_w 0.5
-set rc_l 4.0
+set rc_l 200.0
 set rb1_w 0.5
 set rb1_l 48.0
 set rb2_w 0.5
@@ -133,6 +135,12 @@ set rb1_units [expr {int(ceil($rb1_l / $segment_max))}]
 set rb1_seg [snap [expr {$rb1_l / $rb1_units}]]
 set rb2_units [expr {int(ceil($rb2_l / $segment_max))}]
 set rb2_seg [snap [expr {$rb2_l / $rb2_units}]]
+set rc_units [expr {int(ceil($rc_l / $segment_max))}]
+set rc_seg [snap [expr {$rc_l / $rc_units}]]
+if {$rc_units % 2} {
+    error "XRC stands in two equal rows, so it needs an even segment count"
+}
+set rc_cols [expr {$rc_units / 2}]
 
 # Cc2 is split into equal square units in parallel when a side is over the generator limit.
 proc cap_units {w l limit} {
@@ -197,9 +205,9 @@ set mc_source_x [expr {$mc_left + $tap_x + $strip_end}]
 set mc_drain_x [expr {$mc_source_x + $mc_pitch}]
 set mc_gate_x [expr {($mc_source_x + $mc_drain_x) / 2.0}]
 set mc_diff_top [expr {$diff_bottom + $mc_w}]
-set rc_left [expr {$mc_left + $ring_mc_w + $ring_gap}]
-set rc_x [expr {$rc_left + $rc_w / 2.0 + $res_ring_x}]
-set rla_left [expr {$rc_x + $rc_w / 2.0 + $res_ring_x + $ring_gap}]
+# XMC's drain rises to Metal3 in a gap one XRC segment wide after XMC.
+set slot_x [expr {$mc_left + $ring_mc_w + $ring_gap + $rc_w / 2.0 + $res_ring_x}]
+set rla_left [expr {$slot_x + $rc_w / 2.0 + $res_ring_x + $ring_gap}]
 set rla_x [expr {$rla_left + $rla_w / 2.0 + $res_ring_x}]
 set rf_left [expr {$rla_x + $rla_w / 2.0 + $res_ring_x + $ring_gap}]
 set rf_x [expr {$rf_left + $rf_w / 2.0 + $res_ring_x}]
@@ -209,7 +217,6 @@ set sink_right [expr {$rf_x + $rf_w / 2.0 + $res_ring_x}]
 set pad_low [expr {$res_ring_y - $res_pad_y}]
 set rlb_pad_high [expr {$pad_low + $rlb_l + 2 * $res_pad_y}]
 set r2_pad_high [expr {$pad_low + $r2_l + 2 * $res_pad_y}]
-set rc_pad_high [expr {$pad_low + $rc_l + 2 * $res_pad_y}]
 set rla_pad_high [expr {$pad_low + $rla_l + 2 * $res_pad_y}]
 set rf_pad_high [expr {$pad_low + $rf_l + 2 * $res_pad_y}]
 
@@ -239,7 +246,6 @@ place xmc sg13_lv_nmos [expr {$mc_left + $tap_x}] [expr {$diff_bottom - $poly_ex
     w $mc_w l $mc_l nf 1 guard 0 topc 1 botc 0
 box values ${mc_left}um 0um [expr {$mc_left + $ring_mc_w}]um ${ring_mc_h}um
 sg13g2::subconn_guard_draw
-place xrc rppd $rc_left 0 w $rc_w l $rc_l bar 0
 place xrla rppd $rla_left 0 w $rla_w l $rla_l bar 0
 place xrf rppd $rf_left 0 w $rf_w l $rf_l bar 0
 
@@ -352,6 +358,49 @@ set x_r2m [expr {($strap_low + $strap_high) / 2.0}]
 rect m5 [expr {$strap_low + 0.5}] [expr {$grid_top - 1.0}] [expr {$strap_low + 4.0}] [expr {$y_cap + 1.0}]
 rect m6 [expr {$x_r2m - 4.0}] [expr {$grid_top - $top_inset - 1.0}] [expr {$x_r2m + 4.0}] [expr {$y_cap + $top_inset + 1.0}]
 
+# CASCODE GATE
+# XPL sits above the supply line right under Rb1's head segment, where vb1 comes down, in an
+# n-well of its own whose ring is tied to its source.
+set y_vdd [expr {$rf_pad_high + 0.8}]
+set x_vb1 [lindex $rb1_x 0]
+set pl_pitch [expr {$pl_l + 2 * [dict get $rules gate_to_diffcont]}]
+set ring_pl_w [expr {$pl_pitch + 2 * $strip_end + 2 * $tap_x}]
+set pl_diff_lift 0.5   ;# keeps the ring's nSD 0.3 um off the gate ends (pSD.i)
+set ring_pl_h [expr {$pl_diff_lift + $pl_w + $pad_ext + $tap_y}]
+set pl_left [expr {$x_vb1 - $ring_pl_w / 2.0}]
+set pl_bottom [expr {$y_vdd + 1.0}]
+set pl_source_x [expr {$pl_left + $tap_x + $strip_end}]
+set pl_drain_x [expr {$pl_source_x + $pl_pitch}]
+set pl_diff_bottom [expr {$pl_bottom + $pl_diff_lift}]
+set pl_gate_y [expr {$pl_diff_bottom + $pl_w + [dict get $rules gate_to_polycont]}]
+set y_pl_gate [expr {$pl_bottom + $ring_pl_h + 0.5}]
+# Without a ring the PMOS drawing starts at its own well edge.
+set well_surround [dict get $rules sub_surround]
+place xpl sg13_lv_pmos [expr {$pl_left + $tap_x - $well_surround}] [expr {$pl_diff_bottom - $well_surround}] \
+    w $pl_w l $pl_l nf 1 guard 0 topc 1 botc 0
+box values ${pl_left}um ${pl_bottom}um [expr {$pl_left + $ring_pl_w}]um [expr {$pl_bottom + $ring_pl_h}]um
+tech unlock *
+sg13g2::guard_ring_draw nsc nsd
+tech revert
+set well_edge [expr {$strip_end + $well_surround}]
+rect nwell [expr {$pl_left - $well_edge}] [expr {$pl_bottom - $well_edge}] \
+    [expr {$pl_left + $ring_pl_w + $well_edge}] [expr {$pl_bottom + $ring_pl_h + $well_edge}]
+rect m1 $pl_left [expr {$pl_diff_bottom + 0.8}] $pl_source_x [expr {$pl_diff_bottom + 1.2}]
+
+# XRC runs in two rows right of the MIM block, the upper one left to right and the lower
+# one back, with a jumper between the rows at the far end.
+set rc_left [expr {[unit_left $cols] - $plate_margin + $ring_gap / 2.0}]
+set rc_h [expr {$rc_seg + 2 * $res_ring_y}]
+set rc_upper [expr {$y_cap - $ring_gap - $rc_h}]
+set rc_lower [expr {$rc_upper - $ring_gap - $rc_h}]
+set rc_x {}
+for {set k 0} {$k < $rc_cols} {incr k} {
+    set left [expr {$rc_left + $k * ($res_ring_w + $ring_gap)}]
+    place xrc_$k rppd $left $rc_upper w $rc_w l $rc_seg bar 0
+    place xrc_[expr {$rc_units - 1 - $k}] rppd $left $rc_lower w $rc_w l $rc_seg bar 0
+    lappend rc_x [expr {$left + $res_ring_w / 2.0}]
+}
+
 # VSS
 # One Metal1 line joins the bottom of every ring.
 set x_vss [expr {$sink_right + 1.5}]
@@ -388,19 +437,45 @@ via via5 $x_s1 [expr {$y_s1 + 0.6}]
 vwire m6 $x_s1 [expr {$y_s1 + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
 
 # VCAS
-# M3's gate strap drops straight onto XCC's top plate.
+# M3's gate strap drops straight onto XCC's top plate, and the channel line runs on under
+# XPL's source to the end of XRC.
 set m3_gate_x [expr {([col13 $m1_nf] + [col13 $nf_13]) / 2.0}]
 vwire m2 $m3_gate_x [expr {$diff_bottom - 0.27}] $y_vcas
 stack $m3_gate_x $y_vcas {via2 via3 via4}
 via via5 $m3_gate_x [expr {$y_vcas + 0.6}]
 vwire m6 $m3_gate_x [expr {$y_vcas + 0.6}] [expr {$grid_top - $top_inset - 1.0}] 1.64
-hwire m3 $y_vcas $m3_gate_x $rc_x
-vwire m2 $rc_x $pad_low $y_vcas
-via via2 $rc_x $y_vcas
-hwire m2 $pad_low $mc_drain_x $rc_x
+hwire m3 $y_vcas $m3_gate_x [lindex $rc_x 0]
+vwire m2 $pl_source_x $y_vcas [expr {$pl_diff_bottom + 0.2}]
+via via2 $pl_source_x $y_vcas
+
+# XRC
+# Segments are joined at alternate ends. vdd lands on the first head of the upper row, the
+# jumper joins the far heads of both rows, and vcas leaves from the last head.
+set rc_pad_low {}
+set rc_pad_high {}
+foreach bottom [list $rc_upper $rc_lower] {
+    lappend rc_pad_low [expr {$bottom + $pad_low}]
+    lappend rc_pad_high [expr {$bottom + $pad_low + $rc_seg + 2 * $res_pad_y}]
+}
+foreach low $rc_pad_low high $rc_pad_high {
+    for {set k 0} {$k < $rc_cols} {incr k} {
+        foreach y [list $low $high] {
+            rect m2 [expr {[lindex $rc_x $k] - 0.18}] [expr {$y - 0.3}] [expr {[lindex $rc_x $k] + 0.18}] [expr {$y + 0.3}]
+        }
+        if {$k == 0} { continue }
+        set y [expr {$k % 2 == 1 ? $low : $high}]
+        hwire m2 $y [lindex $rc_x [expr {$k - 1}]] [lindex $rc_x $k]
+    }
+}
+set x_rc_end [lindex $rc_x end]
+vwire m3 $x_rc_end [lindex $rc_pad_high 0] [lindex $rc_pad_high 1]
+via via2 $x_rc_end [lindex $rc_pad_high 0]
+via via2 $x_rc_end [lindex $rc_pad_high 1]
+vwire m3 [lindex $rc_x 0] $y_vcas [lindex $rc_pad_high 1]
+via via2 [lindex $rc_x 0] [lindex $rc_pad_high 1]
 
 # RLM
-set x_rlm [expr {($rc_x + $rla_x) / 2.0}]
+set x_rlm [expr {($slot_x + $rla_x) / 2.0}]
 vwire m2 $rlb_x $pad_low $y_rlm 0.6
 via via2 $rlb_x $y_rlm
 vwire m2 $rla_x $pad_low $y_rlm
@@ -421,12 +496,23 @@ stack $x_r2m $y_r2m {via3 via4}
 via via5 $x_r2m [expr {$y_r2m + 0.6}]
 
 # VDD
-set y_vdd [expr {$rc_pad_high + 0.8}]
-foreach x [list $rc_x $rla_x $rf_x] pad [list $rc_pad_high $rla_pad_high $rf_pad_high] {
+foreach x [list $rla_x $rf_x] pad [list $rla_pad_high $rf_pad_high] {
     vwire m2 $x $pad $y_vdd
     via via2 $x $y_vdd
 }
-hwire m3 $y_vdd $rc_x $rf_x 0.4
+hwire m3 $y_vdd $rla_x [lindex $rc_x 0] 0.4
+vwire m3 [lindex $rc_x 0] $y_vdd [lindex $rc_pad_high 0]
+via via2 [lindex $rc_x 0] [lindex $rc_pad_high 0]
+
+# NMC
+# The line runs between RLA's contacts, clear of every stub.
+set y_nmc [expr {($pad_low + $rla_pad_high) / 2.0}]
+hwire m2 $pad_low $mc_drain_x $slot_x
+vwire m2 $slot_x $pad_low $y_nmc
+via via2 $slot_x $y_nmc
+hwire m3 $y_nmc $slot_x $pl_drain_x
+via via2 $pl_drain_x $y_nmc
+vwire m2 $pl_drain_x $y_nmc [expr {$pl_diff_bottom + 0.2}]
 
 # VTAIL
 # The gate pad grows upwards to the Metal2 minimum area, clear of the drain strip beside it.
@@ -477,6 +563,14 @@ hwire m2 $rb1_pad_high [lindex $rb1_x end] $x_g1_top
 stack $x_g1_top $rb1_pad_high {via2 via3 via4}
 hwire m5 $rb1_pad_high $x_g1_top [expr {$cc1_left + 0.3}] 1.0
 
+# VB1
+# vb1 drops straight from Rb1's head, over its own segment and across g1 and boost at right
+# angles, which keeps it 2.6 um from the g2 stub beside Rb2.
+rect m2 [expr {$x_vb1 - 0.14}] [expr {$pl_gate_y - 0.1}] [expr {$x_vb1 + 0.14}] $y_pl_gate
+via via2 $x_vb1 $y_pl_gate
+vwire m3 $x_vb1 $y_pl_gate $rb1_start
+via via2 $x_vb1 $rb1_start
+
 # G2
 set m2_gate_x [col2 [expr {$m2_nf / 2.0}]]
 rect m2 [col2 0] [expr {$m2_diff_top + 0.12}] [col2 $m2_nf] [expr {$m2_diff_top + 0.52}]
@@ -510,11 +604,14 @@ proc res_hint {x bottom w l} {
 }
 res_hint $rlb_x 0 $rlb_w $rlb_l
 res_hint $r2_x 0 $r2_w $r2_l
-res_hint $rc_x 0 $rc_w $rc_l
 res_hint $rla_x 0 $rla_w $rla_l
 res_hint $rf_x 0 $rf_w $rf_l
 foreach x $rb2_x { res_hint $x $y_cap $rb2_w $rb2_seg }
 foreach x $rb1_x { res_hint $x $y_cap $rb1_w $rb1_seg }
+foreach x $rc_x {
+    res_hint $x $rc_upper $rc_w $rc_seg
+    res_hint $x $rc_lower $rc_w $rc_seg
+}
 
 # NET LABELS
 net_label x metal3 [col13 0] $y_x
@@ -524,6 +621,7 @@ net_label boost metal4 [expr {($r2_x + $x_boost) / 2.0}] $y_boost
 net_label vcas metal3 [expr {($m3_gate_x + $rlb_x) / 2.0}] $y_vcas
 net_label rlm metal3 [expr {($rlb_x + $r2_x) / 2.0}] $y_rlm
 net_label r2m metal3 [expr {($rf_x + $x_r2m) / 2.0}] $y_r2m
+net_label nmc metal3 [expr {($rf_x + $pl_source_x) / 2.0}] $y_nmc
 
 # PORTS
 port_label s1 1 metal3 $x_s1 $y_s1

@@ -25,7 +25,7 @@ The follower buffer and the enable path are still schematics.
  vdd ──┬──────────────┬───────────────┬──────────────┬──────────────────┐
        RLa            Rf              Rc             Rd                 en_ctrl ── header ── vddr
        ├─ rlm ─ Cl    ├─ r2m ─ Cf     ├─ vcas ─ Ccas ├─ dbuf ─ Cd       (inverters, bias clamps)
-       RLb            R2              │  sink (vtail) │                    │
+       RLb            R2              │  PMOS on vb1  │                    │
     d1 ┤          boost ── Cc1 ── g1  │              out_buf             bias_ref (beta multiplier,
        M3 (gate at vcas)      │       │              Cc3 from d1, Rb3    start-up, mirrors, replicas)
        M1 ◄── g1 ── Rb1 ── vb1│                      NMOS follower ── rf_out ── 150 fF
@@ -53,7 +53,7 @@ noise benches with the block changed, extracted).
 
 | Cell | Contents | Current at tt (design split) |
 |---|---|---|
-| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.78 mA, cascode sink 12 uA |
+| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.78 mA, cascode gate line 0.1 uA |
 | lna_tail | NMOS sink of M1's current | 0.44 mA |
 | out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.49 mA |
 | bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors and replicas | 0.1 mA |

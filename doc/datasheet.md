@@ -37,7 +37,7 @@ ranges that the corners leave out are run by `make crossings`.
  vdd ──┬──────────────┬───────────────┬──────────────┬──────────────────┐
        RLa            Rf              Rc             Rd                 en_ctrl ── header ── vddr
        ├─ rlm ─ Cl    ├─ r2m ─ Cf     ├─ vcas ─ Ccas ├─ dbuf ─ Cd       (inverters, bias clamps)
-       RLb            R2              │  sink (vtail) │                    │
+       RLb            R2              │  PMOS on vb1  │                    │
     d1 ┤          boost ── Cc1 ── g1  │              out_buf             bias_ref (beta multiplier,
        M3 (gate at vcas)      │       │              Cc3 from d1, Rb3    start-up, mirrors, replicas)
        M1 ◄── g1 ── Rb1 ── vb1│                      NMOS follower ── rf_out ── 150 fF
@@ -121,7 +121,7 @@ at the slow corners and in band only at ff_hot (frequency sweep of records/plots
 ## Supply rejection
 
 RL, R2 and the follower's drain return to vdd through RC filters of 0.25 to 0.3 ns, and the
-cascode gate through 2.2 kohm and 1 pF. RL's filter is folded into RL (63 ohm under 713 ohm,
+cascode gate is fed from vdd through 100 kohm and held at AC ground by 1 pF. RL's filter is folded into RL (63 ohm under 713 ohm,
 5 pF at the midpoint), so it costs no DC drop, and R2's rail (41 ohm, 7 pF) has the same RC,
 because the R2 path through Cc1 and M1 opposes the direct RL path at d1 and the two must be
 filtered alike to keep that balance. The follower's drain (100 ohm, 2.5 pF) needs its own

@@ -300,6 +300,7 @@ proxy (least margin over the corners and crossings above):
 | 1: vcas 25 mV under vdd from a tail-unit sink | 20 mV (ss_hot_bcs) | -1 mV (ff_hot) | 11 mV (ss_hot_bcs) | 13.4 dB | -12.6 dB |
 | 2: vcas from two stacked 2u/0.5u diodes under a 21 kohm rppd | -196 mV (ff_hot) | 292 mV (ff_hot_1v08) | -9 mV (ss_hot_bcs) | not run | not run |
 | 3: as the design, tail current 20% lower | 49 mV (ss_hot_bcs) | 34 mV (ff_hot) | 39 mV (ss_hot_bcs) | 12.4 dB | -11.2 dB |
+| 4: vcas one PMOS Vsg above vb1, under 100 kohm from vdd | 28 mV (ff_hot_1v08) | 23 mV (ff_hot_1v08) | 15 mV (ss_hot_bcs) | 13.9 dB | -12.4 dB |
 
 The proportional drop of attempt 1 gives M3 22 mV at ff_hot and takes 18 mV from M1 at
 ss_hot_bcs, because the tail current is nearly the same at ss_hot_bcs and ff_hot_1v08. The
@@ -308,7 +309,16 @@ diode stack of attempt 2 follows the threshold, but two diodes at 2u/0.5u put vc
 0.85 dB of gain and 1.2 dB of S11 margin at ss_cold, where both are least. Attempt 1 is drawn,
 because it lifts the least margin from -23 to -1 mV. RL was later raised to 776 ohm for the gain
 over mismatch at ss_cold (note below), which takes M3 at ff_hot back to -10 mV on the drawn
-core (signoff run). The headroom row stays on the pending list.
+core, and M1 has only 30 mV at ss_hot, because the drop that follows the tail current takes
+from x at the slow corners too (crossings record of commit 6c82c9d). Attempt 4 builds vcas
+from below instead. A PMOS source follower on vb1, M1's gate level, puts x one Vsg3 - Vsg
+under that, so x follows s1 and M1 keeps its Vds, and at the slow corners the level passes vdd
+and vcas rests on the 100 kohm at vdd. Run with RL at 776 ohm (last row of the table), it keeps
+M1 at 49 mV or more at ss_hot and M3 at 42 mV at ff_hot, and draws about 0.1 uA. The least
+margin of M1 and M3 over the corners and crossings rises from -10 to 23 mV, and attempt 4 is
+drawn. The tail at ss and 85 C stays short, because M1 and the tail share at most
+vdd - Vgs3 - Vdsat1 - Vdsat of the tail there (53 mV with bcs passives), and at ff, 1.08 V and
+85 C the three margins add up to 123 mV. The headroom row stays on the pending list.
 What is left is about 50 mV at ss_hot_bcs, which needs a smaller Vgs3 (M3 wider, at a cost on
 d1's pole) or Vdsat1 and Vdsat of the tail (wider devices on s1, at a cost in the match).
 
@@ -381,29 +391,29 @@ recover within 100 ns of en rising, so the wake-up is not affected. No change wa
 
 ## Open items
 
-- Headroom at 85 C. The cascode's gate sits at vdd, so x sits at vdd - Vgs3. At ss and 85 C
-  Vgs3 is large and leaves the tail 33 mV over Vdsat at ss_hot and 12 mV at ss_hot_bcs, where
-  M1 has 41 mV. At ff and 85 C the M1 current is 0.62 mA and RL's drop takes M3's Vds, so M3
-  is 34 mV into triode at ff_hot (crossings record, schematic). What the stack lacks at both
-  ends together is about 0.1 V, and no width moves it without taking it from the other end. A
-  cascode gate bias that follows s1 would give M3 the spare at the fast corners. It changes
-  the topology and is left open. Every row still passes at those corners.
-- Supply current at 1.32 V. Extracted, the current is 1.81 mA at tt, 1.97 mA at 1.32 V and
-  2.16 mA at 1.32 V and 85 C (crossings record). M2's current rises with its drain voltage
-  while its replica sits at 0.47 V. The project's row holds the nominal 1.32 V figure. Over
-  200 mismatch samples at 1.32 V the mean is 1.98 mA with a sigma of 0.060 mA, and 78 samples
-  pass 2 mA (mismatch record). At 1.2 V none of 200 does (worst 1.94 mA). A replica held at M2's drain level is a topology change and is
-  left open.
-- The noise figure at ss_hot is 6.9 dB extracted, inside the 7.5 dB row but over the 6.5 dB
-  stretch row, because M2's current fell to 0.82 mA and the extraction lowered A.
-- rf_out sits at 0.30 to 0.55 V DC over the corners and crossings, with 0.2995 V at ss_cold with
-  bcs passives (crossings record). The mixer input is specified here from 0.30 V.
+- Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
+  corner and misses at ss_hot and ff_hot. At ss and 85 C, M1 and the tail share at most
+  vdd - Vgs3 - Vdsat1 - Vdsat of the tail, because vcas cannot sit above vdd, and at ff, 1.08 V
+  and 85 C the three margins add up to about 120 mV. What is left needs a smaller Vgs3 or
+  Vdsat at the slow end, an s1 that does not rise with the supply at 1.32 V, and a smaller
+  I1·RL at ff_hot_1v08. Four attempts are recorded above. @OPENHEAD@
+- Supply current at 1.32 V. The nominal current at tt and 1.32 V is under 2 mA, but the total
+  spreads by about 5% (sigma) with the reference current, and M2 rises by 10% from 1.2 to
+  1.32 V. @OPENIDD@ Three attempts are recorded above.
+- The band still sits on the slope. The boost-node pole lies near 2.1 GHz and d1's near
+  3.2 GHz at tt (model bench block matrices), and the 2 mA row leaves no current to move them.
+  The gain at ss_cold over mismatch and the worst in-band S11 there miss the review's aims of
+  13 dB and -12 dB (mismatch record). The noise figure at ss_hot is 7.05 dB, inside the 7.5 dB
+  row and over the 6.5 dB stretch row.
+- Low-frequency supply ripple reaches rf_out nearly whole (-2.6 dB at 1 MHz), through the vbuf
+  divider from vddr. The filters act above about 100 MHz.
+- rf_out sits at 0.34 to 0.62 V DC over the corners and crossings (crossings record).
 - The start-up injector is not needed at the corners run. With its drain open, the startup
   bench still reaches full gain at every corner and mismatch sample, and the wake-up time at
-  ss_cold only grows from 0.32 to 0.39 us (wakeup bench, extracted). By hand
-  analysis, the K = 8 pair in weak inversion gives the loop a gain near 8 at zero current, so
-  leakage starts it. The planted fault startup_injector_open is therefore not caught by the
-  startup row or by the wake_up row, and both entries stay listed. The fault that the startup
-  row catches is startup_release_open, a start-up that never turns off.
-- Wake-up is set by the core's own coupling rather than the bias lines, and is 0.32 us at
+  ss_cold only grows from 0.32 to 0.39 us (wakeup bench, extracted, before the supply filters).
+  By hand analysis, the K = 8 pair in weak inversion gives the loop a gain near 8 at zero
+  current, so leakage starts it. The planted fault startup_injector_open is therefore not
+  caught by the startup row or by the wake_up row, and both entries stay listed. The fault that
+  the startup row catches is startup_release_open, a start-up that never turns off.
+- Wake-up is set by the core's own coupling rather than the bias lines, and is 0.34 us at
   ss_cold against the 1 us limit.
