@@ -352,7 +352,7 @@ column come from the run named there.
        not move. The boost node holds about 180 fF against R2 || ro2 of 414 ohm (a pole near
        2.1 GHz), and a cascode on M2 that removes Cgd2's Miller part slowed it further
        (design notes). The two ss_cold mismatch rows keep 12 dB and -10 dB, because the aims
-       of 13 dB and -12 dB are not met (mismatch record: @MC@).
+       of 13 dB and -12 dB are not met (mismatch record of 6935f9e: over 200 samples at ss_cold the worst gain is 12.38 dB and the worst S11 -10.47 dB, against 12.58 dB and -10.64 dB before).
      - The gain_mismatch_ss_cold and s11_mismatch_ss_cold rows, the mismatch record and the
        frequency response of the datasheet.
    * - R10
@@ -362,7 +362,7 @@ column come from the run named there.
      - serious
      - Partly fixed, open and listed. The cascode gate sits one PMOS Vsg above vb1, fed from
        vdd through 100 kohm and switched off with vtail, with 1 pF to vss, so x follows s1 at
-       the fast corners and vcas rests at vdd at the slow ones and in power-down. @HEADROOM@
+       the fast corners and vcas rests at vdd at the slow ones and in power-down. On the drawn core the least margin is 35 mV at ss_hot (the tail) and 42 mV at ff_hot (M3), against 33 mV and -34 mV before, and the tail keeps 15 mV at ss_hot_bcs (crossings record of 6935f9e).
        Four attempts on the new topology are in the design notes. The slow end needs a smaller
        Vgs3 or Vdsat and the fast end a smaller sum.
      - The headroom row of the project (least margin of M1, M3, the tail and the sink, from
@@ -374,7 +374,9 @@ column come from the run named there.
        a perfect M2 replica alone leaves about 22 of 200 over 2 mA, because the reference
        rises 5% from unequal Vds.
      - serious
-     - Not fixed, open and listed. Of the 160 uA rise from 1.2 V, M2 takes 78 uA, Iref 4.6%.
+     - Not fixed, open and listed. Over 200 samples at tt and 1.32 V the mean is 1.936 mA and
+       27 pass 2 mA, against 1.98 mA and 78 before (mismatch record of 6935f9e), because the
+       mirror moved from 5.8 to 5.7 units. Of the 160 uA rise from 1.2 V, M2 takes 78 uA, Iref 4.6%.
        Three attempts (a longer beta-multiplier pair, a longer M2, M2's replica at its drain
        level) move it by 8 to 12 uA (design notes). What is left needs a replica whose drain
        follows M2's and a cascoded beta multiplier.

@@ -25,10 +25,7 @@ def run(deck, folder, name):
         raise SimulationError(f"{name}: ngspice ran past {TIMEOUT_S} s")
     log.write_text(done.stdout + done.stderr)
 
-    # ngspice can exit 0 after an error in .control, so its own messages are checked too.
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.search(r"\berror\b|singular matrix|timestep too small", line, re.IGNORECASE)
-              and "no error" not in line.lower()]
+    errors = problems(done.stdout + "\n" + done.stderr)
     if done.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {done.returncode}"
         raise SimulationError(f"{name}: {detail} (see {log})")
@@ -42,6 +39,27 @@ def run(deck, folder, name):
             except ValueError:
                 raise SimulationError(f"{name}: {match.group(1)} is not a number: {match.group(2)}")
     return figures
+
+
+def problems(text):
+    """Lines of an ngspice log that void its run.
+
+    ngspice can exit 0 after an error in .control, so its own messages are checked. A singular
+    matrix on the first Newton attempt of an operating point is let through only where the
+    dynamic gmin stepping that follows it completes, because the solution is then whole.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    found = []
+    for index, line in enumerate(lines):
+        if not re.search(r"\berror\b|singular matrix|timestep too small", line, re.IGNORECASE):
+            continue
+        if "no error" in line.lower():
+            continue
+        if "singular matrix" in line.lower() and lines[index + 1:index + 3] == [
+                "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]:
+            continue
+        found.append(line)
+    return found
 
 
 def read_table(path, columns):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import distortion, lna, params, receiver
+from model import distortion, lna, ngspice, params, receiver
 
 ROOT = Path(__file__).resolve().parents[1]
 BIAS_NETS = ("vb1", "vb2", "vtail", "vbuf", "vsink")
@@ -193,3 +193,26 @@ def test_intercept_agrees_with_a_transient_of_the_same_equations(case_dir):
     waves["v(rf_out)"] = waves["v(out)"]
     transient = two_tone.measure(waves)["iip3_dbm"]
     assert distortion.intercept_dbm(p, tone_dbm=tone_dbm) == pytest.approx(transient, abs=0.1)
+
+
+# NGSPICE LOGS
+RECOVERED = """Warning: singular matrix:  check node xdut.xcore.n1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_start_that_gmin_stepping_solves_passes():
+    assert ngspice.problems("gain_db = 16.0\n" + RECOVERED) == []
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node n1\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\n",
+    "Warning: singular matrix:  check node n1\n",
+    "Error: no such vector gain_db\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+])
+def test_logs_that_void_a_run(log):
+    assert ngspice.problems(log)

@@ -374,7 +374,9 @@ the gain back in the nominal instead:
   because the drain is a better AC ground at the same RC.
 
 The gain at ss_cold is then 13.80 dB nominal and 12.35 dB in the worst of the 20 samples
-(signoff sim, extracted core, tail and reference). S11 in that sample is -10.40 dB.
+(signoff sim, extracted core, tail and reference). S11 in that sample is -10.40 dB. With the cascode gate from vb1 drawn, 200 samples at ss_cold give a mean of
+13.88 dB, a sigma of 0.56 dB and a worst of 12.38 dB, and S11 a worst of -10.47 dB (mismatch
+record of 6935f9e), so the review's aims of 13 dB and -12 dB are missed.
 
 ## A shorter rppd segment broke bias_ref's DRC
 
@@ -382,6 +384,16 @@ Raising the vbuf share first cut XTOPF to 46.5 um in four segments and XBOTF to 
 The 29 um pieces of XBOTF raised the resistor heads into the Metal3 tracks above them (M3.b and
 M4.d at the heads of the first and last piece). XBOTF keeps 156 um in 26 um pieces, and XTOPF
 falls to 41 um in two pieces, which gives the same share at 101 kohm instead of 115 kohm.
+
+## The model bench stopped on a recovered operating point
+
+With the cascode gate's PMOS drawn, the model bench failed at tt in its whole-circuit deck with
+"singular matrix: check node xdut.xcore.net_54_88_15_54", the joint of Rb1's two segments. The
+first Newton attempt of the operating point was singular there, ngspice went on to dynamic gmin
+stepping, which completed, and the deck printed every figure (gain 16.05 dB). The bench
+treated every singular-matrix line as fatal. It now lets one through only where the two gmin
+stepping notes that follow it say the stepping completed, and tests/test_model.py holds both
+that case and the failed one.
 
 ## Power-down pulls st and vp below vss
 
@@ -396,10 +408,10 @@ recover within 100 ns of en rising, so the wake-up is not affected. No change wa
   vdd - Vgs3 - Vdsat1 - Vdsat of the tail, because vcas cannot sit above vdd, and at ff, 1.08 V
   and 85 C the three margins add up to about 120 mV. What is left needs a smaller Vgs3 or
   Vdsat at the slow end, an s1 that does not rise with the supply at 1.32 V, and a smaller
-  I1·RL at ff_hot_1v08. Four attempts are recorded above. @OPENHEAD@
+  I1·RL at ff_hot_1v08. Four attempts are recorded above. On the drawn core the tail has 35 mV at ss_hot and 15 mV at ss_hot_bcs, M1 38 mV at ss_hot_bcs and 27 mV at ff_hot_1v08, and M3 42 mV at ff_hot and 23 mV at ff_hot_1v08, where the sum is 124 mV (crossings record of 6935f9e).
 - Supply current at 1.32 V. The nominal current at tt and 1.32 V is under 2 mA, but the total
   spreads by about 5% (sigma) with the reference current, and M2 rises by 10% from 1.2 to
-  1.32 V. @OPENIDD@ Three attempts are recorded above.
+  1.32 V. Over 200 samples at tt and 1.32 V the mean is 1.936 mA with a sigma of 0.059 mA, and 27 samples pass 2 mA (mismatch record of 6935f9e). At tt, 1.32 V and 85 C the nominal current is 2.11 mA (crossings record), which the specification does not hold. Three attempts are recorded above.
 - The band still sits on the slope. The boost-node pole lies near 2.1 GHz and d1's near
   3.2 GHz at tt (model bench block matrices), and the 2 mA row leaves no current to move them.
   The gain at ss_cold over mismatch and the worst in-band S11 there miss the review's aims of
@@ -407,7 +419,7 @@ recover within 100 ns of en rising, so the wake-up is not affected. No change wa
   row and over the 6.5 dB stretch row.
 - Low-frequency supply ripple reaches rf_out nearly whole (-2.6 dB at 1 MHz), through the vbuf
   divider from vddr. The filters act above about 100 MHz.
-- rf_out sits at 0.34 to 0.62 V DC over the corners and crossings (crossings record).
+- rf_out sits at 0.34 to 0.62 V DC over the corners and crossings (crossings record of 6935f9e).
 - The start-up injector is not needed at the corners run. With its drain open, the startup
   bench still reaches full gain at every corner and mismatch sample, and the wake-up time at
   ss_cold only grows from 0.32 to 0.39 us (wakeup bench, extracted, before the supply filters).
