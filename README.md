@@ -5,7 +5,7 @@ IHP SG13G2 sg13_lv devices. It is an inductorless common-gate stage whose gate i
 antiphase by a common-source gm-boost, so the input resistance is 1/(gm1(1+A)) and the channel
 noise of the common-gate device falls by 1+A. A constant-gm reference with a start-up circuit
 biases it, an enable path powers it down, and a source follower drives the mixer input
-(150 fF). It runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.81 mA at the typical corner
+(150 fF). It runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.78 mA at the typical corner
 (idd_active row of the run below, extracted).
 
 The technique was first shown in 28 nm FD-SOI with back-gate bias at 0.6 V ("An Ultra-Low
@@ -38,22 +38,22 @@ The follower buffer and the enable path are still schematics.
 | Port | Direction | Description |
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, at 0.20 to 0.37 V DC, so a DC block is placed off chip |
-| rf_out | output | Follower output into the mixer input (150 fF), at 0.30 to 0.55 V DC |
+| rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.62 V DC |
 | en | input | Enable at vdd levels. High is active, low is power-down. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Ground and substrate |
 
 The DC levels are the s1_dc and rf_out_dc figures of the ac bench over the four corners and the
-crossings (crossings record, extracted). rf_out reads 0.2995 V at ss with bcs passives at -40 C.
-Every port figure is taken through an ideal 10 pF DC block at rf_in. With 1 nF instead, NF
-reads 0.07 dB lower at tt and ss_cold, while S11 reads 2.6 dB higher at tt (-18.2 dB) and
-0.4 dB higher at ss_cold (-12.4 dB), because the 10 pF block's reactance helps the match.
-The NF figures are therefore the conservative ones and the S11 figures are not (sparam and
-noise benches with the block changed, extracted).
+crossings (crossings record, extracted). Every port figure is taken through an ideal 10 pF DC
+block at rf_in. With 1 nF instead, NF reads 0.07 dB lower at tt and ss_cold, while S11 reads
+2.5 dB higher at tt (-16.9 dB) and 0.5 dB higher at ss_cold (-11.9 dB), because the 10 pF
+block's reactance helps the match. The NF figures are therefore the conservative ones and the
+S11 figures are not (copies of the sparam and noise benches with the block changed, signoff sim
+on commit 6935f9e, extracted).
 
 | Cell | Contents | Current at tt (design split) |
 |---|---|---|
-| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.78 mA, cascode gate line 0.1 uA |
+| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.76 mA, cascode gate line 0.1 uA |
 | lna_tail | NMOS sink of M1's current | 0.44 mA |
 | out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.49 mA |
 | bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors and replicas | 0.1 mA |
@@ -138,7 +138,7 @@ same run holds the transistors' gain and two-tone intercept beside the model's.
 
 | Command | What it does |
 |---|---|
-| `make` | Simulates the whole circuit at tt (ac, noise, sparam and wakeup benches) and prints its figures |
+| `make` | Builds the drawn blocks and simulates the whole circuit at tt (ac, noise, sparam and wakeup benches), and stops if a bench prints no figure |
 | `make layout` | Builds the drawn blocks into build/layout from layout/*.tcl |
 | `make check` | The test command: the pytest tests, `make layout`, then `signoff run` whole on every configuration in signoff/, then the pending list, and the time taken |
 

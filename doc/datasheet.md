@@ -5,14 +5,14 @@ from sg13_lv devices alone and with no inductor. It is a common-gate stage whose
 in antiphase by a common-source gm-boost, so the input resistance is 1/(gm1(1+A)) and the
 channel noise of the common-gate device falls by 1+A. A constant-gm reference with a static
 start-up biases it, an enable pin powers it down, and an NMOS source follower drives the mixer
-input (150 fF). It draws 1.81 mA from 1.2 V at the typical corner.
+input (150 fF). It draws 1.78 mA from 1.2 V at the typical corner.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, at 0.20 to 0.37 V DC, so a DC block is placed off chip |
-| rf_out | output | Follower output into the mixer input (150 fF), at 0.30 to 0.55 V DC |
+| rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.62 V DC |
 | en | input | Enable at vdd levels. High is active, low is power-down. |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Ground and substrate |
@@ -104,18 +104,20 @@ The same run fills the README's tables.
 
 ## Frequency response
 
-The curves below come from `make plots` (tools/plots.py) on commit b887c88, which runs sweep
+The curves below come from `make plots` (tools/plots.py) on commit 6935f9e, which runs sweep
 copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
 benches at ss_cold, all through `signoff sim` with the drawn blocks extracted.
 
 ![Gain, NF and S11 against frequency at the four corners](frequency_response.png)
 
-The gain is flat at 20.3 to 21.7 dB up to about 500 MHz and has fallen by 3 dB at 1.82 GHz at
-tt (1.58 GHz at ss_cold), so the band sits on the slope of the d1 and boost-node poles. It
-keeps 1.9 to 2.3 dB of margin over the 12 dB row at 2.40 to 2.48 GHz at the slow corners and
-drops below 12 dB near 3 GHz there. The noise figure is lowest at 1.0 to 1.5 GHz and stands
-about 0.6 dB above that minimum in the band. The S11 notch sits at 1.6 GHz at tt, near 1.1 GHz
-at the slow corners and in band only at ff_hot (frequency sweep of records/plots.toml,
+The gain is 21.2 to 22.4 dB at 100 MHz and has fallen by 3 dB at 1.41 GHz at tt (1.21 GHz at
+ss_cold), so the band sits on the slope of the boost-node and d1 poles. From 500 MHz to
+2.44 GHz it loses 5.5 dB at tt and 6.6 dB at ss_cold. RL's filter raised the low-frequency
+gain by about 0.6 dB, because its MIM carries no signal there, which moved the 3 dB point down
+from 1.82 GHz without lowering the band. The gain keeps 1.9 dB of margin over the 12 dB row at
+2.40 to 2.48 GHz at the slow corners. The noise figure is lowest at 1.0 to 1.5 GHz and stands
+0.2 to 0.6 dB above that minimum in the band. The S11 notch sits at 1.5 GHz at tt, near 1 GHz
+at the slow corners and at 2.3 GHz at ff_hot (frequency sweep of records/plots.toml,
 `make plots`, transistors).
 
 ## Supply rejection
@@ -129,31 +131,32 @@ filter, since part of the supply reaches rf_out without passing d1.
 
 | Figure (psrr bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Pin-referred rejection at 2.44 GHz (dB) | 36.4 | 34.5 | 34.7 | 37.2 |
-| vdd to rf_out at 2.44 GHz (dB) | -20.3 | -20.7 | -20.9 | -20.1 |
-| vdd noise near 2.44 GHz that costs 0.5 dB of NF (nV/√Hz) | 22.6 | 20.4 | 23.5 | 22.9 |
+| Pin-referred rejection at 2.44 GHz (dB) | 36.2 | 34.4 | 34.5 | 37.0 |
+| vdd to rf_out at 2.44 GHz (dB) | -20.2 | -20.5 | -20.7 | -19.8 |
+| vdd noise near 2.44 GHz that costs 0.5 dB of NF (nV/√Hz) | 22.2 | 20.0 | 23.0 | 22.3 |
 | vdd to rf_out at 1 MHz (dB) | -2.6 | -2.7 | -2.7 | -2.5 |
-| 1 MHz ripple that moves rf_out by 1 mV (mV) | 1.35 | 1.37 | 1.36 | 1.33 |
+| 1 MHz ripple that moves rf_out by 1 mV (mV) | 1.35 | 1.37 | 1.37 | 1.33 |
 
-The supply noise density near 2.44 GHz must stay under 20 nV/√Hz (ss_cold, the worst corner)
-for the noise figure to rise by 0.5 dB or less. Below about 100 MHz the filters do nothing,
-and rf_out follows vdd at about 0.74 V/V through the vbuf divider, so low-frequency ripple
-reaches the mixer input nearly whole. The figures come from the psrr bench at the four corners
-in @RUN@ (extracted core, tail and reference). The crossings record gives the rejection at
-every crossing.
+The supply noise density near 2.44 GHz must stay under 20 nV/√Hz at the worst of the four
+corners (ss_cold), and under 15 nV/√Hz at the worst crossing (ss with bcs passives at -40 C,
+where the filters' RC is least), for the noise figure to rise by 0.5 dB or less. Below about
+100 MHz the filters do nothing, and rf_out follows vdd at about 0.74 V/V through the vbuf
+divider, so low-frequency ripple reaches the mixer input nearly whole. The table comes from
+the psrr bench in the signoff run of a clean clone of commit 6935f9e, and the crossing figure
+from the same bench in the crossings record (both extracted core, tail and reference).
 
 ## Wake-up and intercept
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
 
-From the enable edge the output settles within 0.5 dB at 0.33 us at ss_cold, after an
-overshoot of about 0.9 dB (wakeup bench, transistors).
+From the enable edge the output settles within 0.5 dB at 0.34 us at ss_cold (wakeup bench,
+transistors).
 
 ![Two-tone output spectrum at ss_cold](two_tone_ss_cold.png)
 
-With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 25.9 dB below the
-tones at ss_cold, which gives IIP3 = -17.0 dBm (two_tone bench, transistors). Fifth-order
-products sit near -84 dBV.
+With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 26.0 dB below the
+tones at ss_cold, which gives IIP3 = -17.0 dBm (two_tone bench, transistors). The intercept
+record gives -16.9 and -16.5 dBm at -36 and -24 dBm a tone.
 
 ## Model
 
@@ -179,28 +182,28 @@ transistors beside the model. A pytest case runs the model's own equations in ng
 controlled sources and holds the Volterra intercept to the transient's within 0.1 dB.
 
 Figures marked model bench come from the model bench's run at the four corners by `make sweep`
-on commit b887c88, which also wrote the model sweep record (doc/model_sweep.md).
+on commit 3d1d947, which also wrote the model sweep record (doc/model_sweep.md).
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gain, model (dB) | 16.39 | 14.13 | 14.16 | 17.44 |
-| Gain, transistors (dB) | 16.38 | 14.12 | 14.16 | 17.43 |
-| IIP3, model (dBm) | -14.73 | -17.02 | -15.30 | -13.83 |
-| IIP3, transistors, two tones (dBm) | -14.80 | -17.04 | -15.31 | -13.40 |
-| NF, model (dB) | 5.91 | 5.88 | 7.02 | 6.01 |
-| Worst S11 in band, model (dB) | -20.6 | -12.8 | -13.4 | -37.4 |
-| A at M1's gate | 2.45 | 2.19 | 2.22 | 2.60 |
-| Rin, model (ohm) | 59.3 | 79.0 | 76.7 | 49.2 |
-| Rin by 1/(gm1(1+\|A\|)) (ohm) | 55.7 | 73.5 | 71.2 | 46.0 |
-| Re(Zout) (ohm) | 168 | 195 | 189 | 148 |
-| Available gain (dB) | 6.6 | 5.0 | 5.0 | 7.3 |
-| Sensitivity, available gain (dBm) | -90.7 | -89.7 | -89.3 | -91.1 |
-| Sensitivity, voltage gain convention (dBm) | -94.4 | -94.0 | -93.1 | -94.4 |
+| Gain, model (dB) | 16.05 | 13.87 | 13.86 | 17.15 |
+| Gain, transistors (dB) | 16.05 | 13.86 | 13.86 | 17.14 |
+| IIP3, model (dBm) | -14.78 | -17.04 | -15.21 | -13.17 |
+| IIP3, transistors, two tones (dBm) | -14.80 | -17.02 | -15.13 | -13.21 |
+| NF, model (dB) | 5.99 | 5.95 | 7.13 | 6.08 |
+| Worst S11 in band, model (dB) | -19.2 | -12.3 | -12.9 | -30.4 |
+| A at M1's gate | 2.46 | 2.21 | 2.22 | 2.63 |
+| Rin, model (ohm) | 60.2 | 80.4 | 78.6 | 50.1 |
+| Rin by 1/(gm1(1+\|A\|)) (ohm) | 55.6 | 73.1 | 71.3 | 46.0 |
+| Re(Zout) (ohm) | 175 | 202 | 200 | 155 |
+| Available gain (dB) | 6.3 | 4.8 | 4.7 | 7.0 |
+| Sensitivity, available gain (dBm) | -90.5 | -89.5 | -89.1 | -90.9 |
+| Sensitivity, voltage gain convention (dBm) | -94.2 | -93.8 | -92.9 | -94.3 |
 
 The model's gain agrees with the transistors' to 0.01 dB at every corner, and its intercept
-to 0.08 dB at tt and the slow corners (0.43 dB low at ff_hot, which no row holds). Its worst
+to 0.08 dB at every corner. Its worst
 in-band S11 lies within 0.2 dB of the sparam bench's at tt and the slow corners. Its NF reads
-0.11 to 0.12 dB over the noise bench's. The model takes the reference's noise at its five
+0.10 to 0.11 dB over the noise bench's. The model takes the reference's noise at its five
 lines as uncorrelated, and the difference was not traced further. The ideal 1/(gm1(1+|A|)) reads 6 to 7% under the model's Rin, which is
 finding 4 of the design review: gmb1, gds1 and the cascode node raise it.
 
@@ -213,8 +216,8 @@ here, because the follower's output resistance is 150 to 200 ohm, not 50 ohm.
 
 ![Sensitivity against the next stage's NF](sensitivity.png)
 
-The sensitivity keeps the standard's -85 dBm up to a next stage of about 20.5 dB NF at the
-slow corners and 22 dB at tt (model sweep record).
+The sensitivity keeps the standard's -85 dBm up to a next stage of about 20 dB NF at the
+slow corners and 21.5 dB at tt (model sweep record).
 
 ## From the seed design to SG13G2
 
@@ -223,35 +226,40 @@ on both devices, at about gm1 = 2.5 mS and gm2 = 5 mS and 0.3 mW. SG13G2 bulk de
 back gate, so both gates here are AC-coupled (Cc1 and Cc2) and biased from the reference, and
 the 1.2 V supply pays for a cascode on M1 and for the follower rather than for more gm.
 
-The (gm1, gm2) point moved to 5.2 mS and 11.4 mS at tt (model bench). Three effects drove it:
+The (gm1, gm2) point moved to 5.2 mS and 11.0 mS at tt (model bench). Three effects drove it:
 
-- A at M1's gate is 2.45 at tt and 2.19 at ss_cold, well under gm2·(R2 || ro2) = 4.3. M2's
-  ro2 of 1.8 kohm shunts the 474 ohm R2, and the Cc2 and Cc1 dividers and the boost-node pole
+- A at M1's gate is 2.46 at tt and 2.21 at ss_cold, well under gm2·(R2 || ro2) = 4.5. M2's
+  ro2 of 1.8 kohm shunts the 538 ohm R2, and the Cc2 and Cc1 dividers and the boost-node pole
   take the rest. gm1 had to rise so that gm1(1+A) still reaches 20 mS.
 - M2's drain noise is the largest term of the noise figure, because it does not pass the Cc2
   divider that attenuates the signal. gm2 is the lever for NF.
 - The cascode keeps the swing of d1 off Cgd1, which would otherwise load the gate like 140 fF
   and halve A.
 
-The input match rests on a balance of parasitics. At tt the input admittance at s1 is
-16.4 - j2.7 mS (model bench). M1's own path gives 13.7 - j8.3 mS, inductive because the
+The input match rests on a balance of parasitics. The admittance figures of this paragraph are
+from the model bench on commit 78d1ef7, before the supply filters, and were not taken again;
+the balance is the same in kind. At tt the input admittance at s1 was 16.4 - j2.7 mS. M1's own path gives 13.7 - j8.3 mS, inductive because the
 boost-node pole makes A lag by 48 degrees. The Cc2 path into M2's Miller-loaded gate adds
 1.6 + j4.3 mS, the tail 1.0 + j0.7 mS (its drain and, through its Cgd, the vtail line) and
-the pad 0.4 mS of susceptance. At ss_cold the same balance gives 12.5 - j1.6 mS, so the slow
-corner's match is set by the real part (Rin of 79 ohm, S11 of -12.8 dB from the sparam
-bench), not by the residual susceptance.
+the pad 0.4 mS of susceptance. At ss_cold the same balance gave 12.5 - j1.6 mS, so the slow
+corner's match is set by the real part, not by the residual susceptance. On the drawn design
+the model's Rin is 80 ohm at ss_cold and S11 there -12.4 dB (model bench on 3d1d947, sparam
+bench).
 
 ## Figure of merit
 
-The seed paper's figure of merit (its equation (2)) is
+The figure of merit of "An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Channel
+Aware Receiver System Analysis" (its equation (2)) is
 FoM = 20·log10(Gv·BW / (Pdc·(F - 1))), with Gv linear, BW in GHz, Pdc in mW and F the noise
-factor. At tt, with Gv = 16.38 dB (6.59), F = 5.79 dB (3.79), Pdc = 1.2 V · 1.814 mA = 2.18 mW
-and BW = 1.72 GHz, it is 5.4. The bandwidth is taken from 100 MHz, where the sweep starts and
-the gain is still flat, to the 3 dB point at 1.82 GHz (frequency sweep, transistors). The
-seed paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to 6 GHz, NF 7.3 dB,
-0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares. The design
-draws 7.3 times the seed design's power from its 1.2 V supply, follower included, and its
-3 dB band ends below the channel, where the seed design's 5.55 GHz band covers it.
+factor. At tt, with Gv = 16.05 dB (6.35), F = 5.88 dB (3.88), Pdc = 1.2 V · 1.779 mA = 2.13 mW
+and BW = 1.31 GHz, it is 2.6 (5.4 before the supply filters). The bandwidth is taken from
+100 MHz, where the sweep starts and the gain is still flat, to the 3 dB point at 1.41 GHz
+(frequency sweep of 6935f9e, transistors). The figure fell because RL's filter lifts the
+low-frequency gain and so moves the 3 dB point down, while the gain in the band fell by
+0.3 dB. The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to 6 GHz, NF
+7.3 dB, 0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares. The
+design draws 7.1 times that design's power from its 1.2 V supply, follower included, and its
+3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
 
 ## Layout
 
@@ -265,31 +273,35 @@ The pictures are drawn from the GDS that make check builds (`make layout-png`).
 
 ## Mismatch and crossings
 
-The two records were made on commits 68a42b7 and f75657b, before the model was added, on the
-same circuit. Over 200 fixed-seed mismatch samples (mismatch record, extracted), the gain at ss_cold has a
-mean of 14.19 dB, a sigma of 0.54 dB and a worst sample of 12.58 dB, and S11 there a worst
-of -10.64 dB. At tt the gain never falls below 15.43 dB. The supply current at tt has a mean
-of 1.82 mA and a worst of 1.94 mA at 1.2 V, while at 1.32 V 78 of 200 samples pass 2 mA. The
-two-tone intercept over 20 samples at ss_cold is -17.55 dBm at worst.
+Both records were made on commit 6935f9e, the drawn design. Over 200 fixed-seed mismatch
+samples (mismatch record, extracted), the gain at ss_cold has a mean of 13.88 dB, a sigma of
+0.56 dB and a worst sample of 12.38 dB, and S11 there a worst of -10.47 dB, so the aims of
+13 dB and -12 dB are missed. The gain at ss_cold follows the reference current, which spreads
+by about 5% (sigma), because the beta multiplier runs near weak inversion at -40 C. At tt the
+gain never falls below 15.14 dB. The supply current at tt has a mean of 1.78 mA and a worst of
+1.95 mA at 1.2 V, while at 1.32 V the mean is 1.94 mA and 27 of 200 samples pass 2 mA. The
+two-tone intercept over 20 samples at ss_cold is -17.53 dBm at worst.
 
 At the 13 crossings (crossings record, extracted), every row of the specification holds
-except the supply current at tt, 1.32 V and 85 C (2.16 mA), which the specification does not
-hold there. The lowest gain is 14.27 dB (ss with bcs passives at 85 C) and the worst S11 is
--13.8 dB (sf at -40 C). The headroom table shows the tail and M1 short of 50 mV over Vdsat at
-ss with bcs passives at 85 C and M3 in triode at ff_hot.
+except the supply current at tt, 1.32 V and 85 C (2.11 mA), which the specification does not
+hold there. The lowest gain is 14.04 dB (ss with bcs passives at 85 C), the worst S11 is
+-13.3 dB (sf at -40 C), the highest NF 6.88 dB (sf at 85 C), and the supply rejection is
+32.5 dB or more. The headroom tables show M1 and the tail short of 50 mV over Vdsat at ss and
+sf at 85 C, and M3 at ff_hot, fs_hot and ff_hot_1v08.
 
 ## Open items
 
 Every item of signoff/pending, with its reason:
 
-- headroom: at 85 C the tail has 33 mV over Vdsat at ss_hot and 12 mV at ss with bcs
-  passives, and M3 is 34 mV into triode at ff_hot, against 50 mV. The cascode gate at vdd
-  pins x to vdd - Vgs3, and three recorded attempts inside the topology each moved one end
-  and not the other. A cascode bias that follows s1 changes the topology. Every row passes
-  at those corners.
-- idd_high_supply_mismatch: at tt and 1.32 V the nominal current is 1.97 mA, and 78 of 200
-  mismatch samples pass 2 mA. M2's replica sits at 0.47 V against M2's 0.9 V, and a replica
-  at M2's drain level changes the topology.
+- headroom: the row holds M1, M3, the tail and the sink to 50 mV over Vdsat. It misses at ss_hot
+  (the tail 35 mV, M1 49 mV) and ff_hot (M3 42 mV), and at the crossings the tail keeps 15 mV at
+  ss with bcs passives at 85 C. M1 and the tail share at most vdd - Vgs3 - Vdsat1 - Vdsat of the
+  tail at ss and 85 C, because vcas cannot sit above vdd, and at ff, 1.08 V and 85 C the three
+  margins add up to 124 mV. Four attempts on the new topology are in the design notes.
+- idd_high_supply_mismatch: at tt and 1.32 V the nominal current is 1.93 mA, and 2 of the 20
+  samples of the row (27 of 200 in the mismatch record) pass 2 mA. M2's current rises 10% from
+  1.2 to 1.32 V and the reference's 4.6%, and three attempts each moved the rise by 8 to
+  12 uA of 160 uA.
 - The start-up injector left open (startup_injector_open and its wake-up twin) is a listed
   miss. The K = 8 loop starts from leakage at every corner and sample, so neither the startup
   nor the wake-up row catches it. The design was not weakened to catch it.
