@@ -270,6 +270,10 @@ design draws 7.1 times that design's power from its 1.2 V supply, follower inclu
 | bias_ref | ![bias_ref](bias_ref_layout.png) |
 
 The pictures are drawn from the GDS that make check builds (`make layout-png`).
+lna_core covers 15,600 um², against about 3,950 um² before the supply filters. Thirteen of its
+MIM units (13 pF) are filter and cascode-gate capacitors, laid out as a block under the device
+row, and the 100 kohm cascode-gate feed runs in eight segments beside it (lna_core.area_um2 of
+the block's own signoff run).
 
 ## Mismatch and crossings
 
