@@ -348,7 +348,7 @@ column come from the run named there.
      - serious
      - Not fixed. The filters cost about 0.8 dB of gain at ss_cold, and RL at 776 ohm in all,
        a 36 um follower and a lower-impedance follower drain filter took 0.45 dB of it back,
-       so the gain at ss_cold is 13.78 dB against 14.12 dB before (extracted). The poles did
+       so the gain at ss_cold is 13.86 dB against 14.12 dB before (extracted, make check on 40d883f). The poles did
        not move. The boost node holds about 180 fF against R2 || ro2 of 414 ohm (a pole near
        2.1 GHz), and a cascode on M2 that removes Cgd2's Miller part slowed it further
        (design notes). The two ss_cold mismatch rows keep 12 dB and -10 dB, because the aims
@@ -423,8 +423,8 @@ had no part in it, with the specification, the plan and the checkout. It ran the
 headroom and psrr at the four corners and 13 crossings, ac, noise and sparam at the corners
 and five crossings, 20 mismatch samples at ss_cold and at tt and 1.32 V, wakeup, startup and
 the power-down operating point, with probe copies of the psrr and pd_op benches. Its copy had
-the first cascode sink (a whole tail unit under 2.2 kohm); the drawn design halves the unit and
-doubles the resistor, which keeps the drop.
+the first cascode sink (a whole tail unit under 2.2 kohm). The drawn design replaces that drop
+with the bias from vb1, reviewed in turn below.
 
 .. list-table::
    :header-rows: 1
@@ -460,8 +460,9 @@ doubles the resistor, which keeps the drop.
      - At tt and 1.32 V, 10 of 20 mismatch samples pass 2 mA (1.878 to 2.159 mA), with a
        nominal of 1.984 mA.
      - serious
-     - Open with R11. The drawn design moves M2's mirror from 5.8 to 5.7 units and halves the
-       cascode sink, which lowers the nominal by about 15 uA.
+     - Open with R11. The drawn design moves M2's mirror from 5.8 to 5.7 units, and its
+       cascode gate line draws about 0.1 uA instead of 12 uA, so the nominal is 1.935 mA and
+       2 of the row's 20 samples pass 2 mA (make check on 40d883f).
      - The idd_high_supply_mismatch row, on the pending list.
 
 Held in the same review (schematic): the supply rejection at 34.9 to 39.4 dB over the corners

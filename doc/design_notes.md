@@ -339,8 +339,9 @@ The replica at M2's drain level removes the offset between M2 and its replica at
 the slope, because its drain does not follow vdd as M2's does. A longer pair or a longer M2
 changes the rise by 8 to 12 uA. What the aim of 1.87 mA needs is a replica whose drain follows
 M2's (a servo with an amplifier) and a cascoded beta multiplier. Neither was built. The design
-takes M2's mirror from 5.8 to 5.7 units and halves the cascode sink, which puts the nominal
-current at 1.81 mA at 1.2 V and 1.97 mA at 1.32 V (schematic).
+takes M2's mirror from 5.8 to 5.7 units, and the cascode gate line from vb1 draws about 0.1 uA,
+which puts the nominal current at 1.78 mA at 1.2 V and 1.935 mA at 1.32 V (make check on
+40d883f, extracted).
 
 ## A cascode on M2 made the boost node slower
 
