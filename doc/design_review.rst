@@ -51,8 +51,8 @@ now.
      - Friis through the pin voltage gain is about 7 dB optimistic, because the follower's
        output resistance is near 190 ohm.
      - serious
-     - The judged sensitivity uses the available gain, with the seed paper's convention
-       printed beside it.
+     - The judged sensitivity uses the available gain, with the pin voltage-gain
+       convention of the FD-SOI paper (section 3.5) printed beside it.
      - The sensitivity row at every corner (model bench), -89.6 dBm at worst (ss_hot),
        with sensitivity_voltage_gain_dbm printed beside it. tests/test_model.py holds the
        known answer of -86.0 dBm.

@@ -212,19 +212,18 @@ finding 4 of the design review: gmb1, gds1 and the cascode node raise it.
 
 The judged sensitivity refers a 15 dB NF next stage to the input through the available gain
 G_A = |Av_emf|²·Rs/Re(Zout), with Av_emf the open-circuit output over the source's EMF, and
-adds -174 dBm/Hz, 2 MHz and 10 dB of SNR. The seed paper refers the next stage through the pin
-voltage gain squared ("An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Channel
-Aware Receiver System Analysis", section 3.5). That reads 3.3 to 4.3 dB more optimistic
-here, because the follower's output resistance is 150 to 200 ohm, not 50 ohm.
+adds -174 dBm/Hz, 2 MHz and 10 dB of SNR. "An Ultra-Low Power 28 nm FD-SOI Low Noise
+Amplifier Based on Channel Aware Receiver System Analysis" (section 3.5) refers the next stage
+through the pin voltage gain squared. That reads 3.4 to 4.3 dB more optimistic here, because the follower's output resistance is 150 to 200 ohm, not 50 ohm.
 
 ![Sensitivity against the next stage's NF](sensitivity.png)
 
 The sensitivity keeps the standard's -85 dBm up to a next stage of about 20 dB NF at the
 slow corners and 21.5 dB at tt (model sweep record).
 
-## From the seed design to SG13G2
+## From FD-SOI to SG13G2
 
-The seed design ran from 0.6 V in 28 nm FD-SOI and reached its gm with +2 V of back-gate bias
+The FD-SOI design of the same paper (section 4.1) ran from 0.6 V in 28 nm and reached its gm with +2 V of back-gate bias
 on both devices, at about gm1 = 2.5 mS and gm2 = 5 mS and 0.3 mW. SG13G2 bulk devices have no
 back gate, so both gates here are AC-coupled (Cc1 and Cc2) and biased from the reference, and
 the 1.2 V supply pays for a cascode on M1 and for the follower rather than for more gm.
