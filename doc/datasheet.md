@@ -223,8 +223,9 @@ slow corners and 21.5 dB at tt (model sweep record).
 
 ## From FD-SOI to SG13G2
 
-The FD-SOI design of the same paper (section 4.1) ran from 0.6 V in 28 nm and reached its gm with +2 V of back-gate bias
-on both devices, at about gm1 = 2.5 mS and gm2 = 5 mS and 0.3 mW. SG13G2 bulk devices have no
+The design of "An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Channel Aware
+Receiver System Analysis" (section 4.1) ran from 0.6 V in 28 nm and reached its gm with +2 V
+of back-gate bias on both devices, at about gm1 = 2.5 mS and gm2 = 5 mS and 0.3 mW. SG13G2 bulk devices have no
 back gate, so both gates here are AC-coupled (Cc1 and Cc2) and biased from the reference, and
 the 1.2 V supply pays for a cascode on M1 and for the follower rather than for more gm.
 
