@@ -31,7 +31,7 @@ class Parameters:
 
     # CASCODE GATE
     rc: float  # vdd to vcas
-    gmc: float  # sink, from vtail into vcas
+    gmc: float  # the switched branch, from vtail into vcas; its path from vb1 through XPL is left out
     gdsc: float
 
     # GM BOOST

@@ -15,7 +15,7 @@ def device_lines():
     for name, path in DEVICES.items():
         device = f"@n.{path}.nsg13_lv_nmos"
         lines += [f"let {name}_device_mv = 1e3*({device}[vds] - {device}[vdss])",
-                  f'echo "{name}_device_mv = ${name}_device_mv"'.replace(f"${name}", f"$&{name}")]
+                  f'echo "{name}_device_mv = $&{name}_device_mv"']
     return lines
 
 

@@ -1,4 +1,3 @@
-import cmath
 import math
 import re
 import shutil
@@ -61,7 +60,7 @@ def expected():
     return {
         "psrr_db": 20 * math.log10(GM_PIN / GM_VDD),
         "vdd_db": 20 * math.log10(vdd),
-        "ripple_1mhz_mv": 1e-3 / abs(GM_VDD * load(1e6)) * 1e3,
+        "ripple_1mhz_mv": 1 / abs(GM_VDD * load(1e6)),
         "vdd_noise_nv": 1e9 * math.sqrt(factor * (10 ** 0.05 - 1) * 4 * K * 290 * 50) * emf / vdd,
     }
 
