@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 xhd vddr pdh vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xrg pdh 0 0 rppd w=0.5u l=5u b=0
 
-xdut vddr vb1 vb2 vtail vbuf vsink 0 bias_ref
+xdut vddr vb1 vb2 vtail vbuf vsink vdd vdd 0 bias_ref
 
 * CORE LOADS
 * Gates and coupling-capacitor plates that each bias line meets in the LNA.

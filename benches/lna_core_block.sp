@@ -32,7 +32,7 @@ xr2 vb2 vb2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 xrtail vdd_bias vtail 0 rppd w=0.5u l=190u b=0
 xrt vtail vtail 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xdut s1 d1 vb1 vb2 vtail vdd 0 lna_core
+xdut s1 d1 vb1 vb2 vtail vdd vdd 0 lna_core
 
 * FOLLOWER INPUT
 * About 40 fF for the follower's input.

@@ -7,6 +7,14 @@ vdd vdd 0 {vdd}
 ven en_n 0 0
 xdrive en_n en vdd 0 en_driver
 
+* MODE PINS
+* Both low is the low mode. Each pin is driven like en, through an inverter driver.
+.param mode_medium=0 mode_high=0
+vmm mode_medium_n 0 {vdd*(1-mode_medium)}
+xdrive_medium mode_medium_n mode_medium vdd 0 en_driver
+vmh mode_high_n 0 {vdd*(1-mode_high)}
+xdrive_high mode_high_n mode_high vdd 0 en_driver
+
 * PORTS
 * Port 2 sees rf_out through a 1 nF DC block, beside the 150 fF mixer load. A smaller
 * block would reflect fully at 10 MHz and pin mu near 1 by itself.
@@ -15,7 +23,7 @@ cblock1 src1 rf_in 10p
 vport2 src2 0 dc 0 ac 0 portnum 2 z0 50
 cblock2 src2 rf_out 1n
 
-xdut rf_in rf_out en vdd 0 coldwake_lna
+xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 
 .control

@@ -8,6 +8,14 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 ven en_n 0 0
 xdrive en_n en vdd 0 en_driver
 
+* MODE PINS
+* Both low is the low mode. Each pin is driven like en, through an inverter driver.
+.param mode_medium=0 mode_high=0
+vmm mode_medium_n 0 {vdd*(1-mode_medium)}
+xdrive_medium mode_medium_n mode_medium vdd 0 en_driver
+vmh mode_high_n 0 {vdd*(1-mode_high)}
+xdrive_high mode_high_n mode_high vdd 0 en_driver
+
 * PORT
 * The tone starts after the ramp. The step is capped at 1 ns over the ramp and the
 * truncation-error control refines it once the tone is on, which keeps a run short.
@@ -17,7 +25,7 @@ vsrc src 0 sin(0 6.325m 2.44e9 100.1u)
 rsrc src port 50
 cblock port rf_in 10p
 
-xdut rf_in rf_out en vdd 0 coldwake_lna
+xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 
 .options method=trap reltol=1e-5 trtol=1

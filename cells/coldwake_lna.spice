@@ -1,9 +1,9 @@
-.subckt coldwake_lna rf_in rf_out en vdd vss
+.subckt coldwake_lna rf_in rf_out en mode_medium mode_high vdd vss
 
 * BLOCKS
-xen en vdd vddr vb1 vb2 vtail vbuf vsink vss en_ctrl
-xref vddr vb1 vb2 vtail vbuf vsink vss bias_ref
-xcore rf_in d1 vb1 vb2 vtail vdd vss lna_core
+xen en mode_medium mode_high vdd vddr vb1 vb2 vtail vbuf vsink mmb mhb mhr vss en_ctrl
+xref vddr vb1 vb2 vtail vbuf vsink mmb mhb vss bias_ref
+xcore rf_in d1 vb1 vb2 vtail mhr vdd vss lna_core
 xtail rf_in vtail vss lna_tail
 xbuf d1 rf_out vbuf vsink vdd vss out_buf
 
@@ -25,5 +25,8 @@ cw_buf_gf xbuf.gf vss 8f ; Cc3 bottom plate
 cw_buf_dbuf xbuf.dbuf vss 5f
 cw_en_pdh xen.pdh vss 5f ; inverter to the reference header
 cw_en_pdc xen.pdc vss 10f ; inverter to the five clamps, one at each bias line
+cw_mmb mmb vss 10f ; mode inverters to the reference's switches
+cw_mhb mhb vss 15f
+cw_mhr mhr vss 10f ; driver to the core's R2 switch
 
 .ends coldwake_lna

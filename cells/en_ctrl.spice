@@ -1,4 +1,4 @@
-.subckt en_ctrl en vdd vddr vb1 vb2 vtail vbuf vsink vss
+.subckt en_ctrl en mode_medium mode_high vdd vddr vb1 vb2 vtail vbuf vsink mmb mhb mhr vss
 
 * ENABLE INVERTERS
 * Both inverters take en directly, so the header and the clamps switch together.
@@ -16,4 +16,18 @@ XC2 vb2 pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XC3 vtail pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
 XC4 vbuf pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
 XC5 vsink pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XC1
+
+* MODE INVERTERS
+XPMB mmb mode_medium vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNMB mmb mode_medium vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPHB mhb mode_high vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNHB mhb mode_high vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPHT mht mhb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNHT mht mhb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* R2 SWITCH DRIVER
+* The weak pull-up charges the switch gate's 0.5 pF for about 150 ns, so on a change out of the
+* high mode R2 returns only after M2's current has fallen. The pull-down turns the switch on at once.
+XPHR mhr mht vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 2 uA
+XNHR mhr mht vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends en_ctrl

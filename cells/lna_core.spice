@@ -1,4 +1,4 @@
-.subckt lna_core s1 d1 vb1 vb2 vtail vdd vss
+.subckt lna_core s1 d1 vb1 vb2 vtail mhr vdd vss
 
 * COMMON GATE AND CASCODE
 XM1 x g1 s1 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.08p ad=7.28p ps=33.52u pd=41.82u ; gm1 5 mS at 0.43 mA, the density sets the intercept
@@ -30,6 +30,12 @@ XM2 boost g2 vss vss sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=13
 XR2 r2m boost vss rppd w=2u l=3.9u b=0 ; 538 ohm, A near 2.5 with ro2, the boost pole lag trims the match
 XCC1 boost g1 cap_cmim w=26u l=26u ; 1 pF against Cgs1 keeps 0.9 of A
 XRB1 vb1 g1 vss rppd w=0.5u l=48u b=0 ; 25 kohm, 25 ns with Cc1
+
+* HIGH-MODE R2
+* A triode PMOS in parallel with R2 in the high mode, small because every fF on boost costs the
+* low mode's match. Its gate is held at AC ground by XCH, since the driver's noise would reach boost.
+XSRH boost mhr r2m r2m sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=12.72u ; about 300 ohm at tt, R2 near 190 ohm with XR2
+XCH mhr vss cap_cmim w=18u l=18u ; 0.5 pF, also the delay capacitor of the switch's turn-off
 
 * R2 RAIL
 XRF vdd r2m vss rppd w=10u l=1.3u b=0 ; 41 ohm, 32 mV at 0.78 mA

@@ -18,7 +18,7 @@ TOY = f""".param vdd=1.2
 .subckt en_driver in out vdd vss
 rdrive out vss 1k noisy=0
 .ends en_driver
-.subckt coldwake_lna rf_in rf_out en vdd vss
+.subckt coldwake_lna rf_in rf_out en mode_medium mode_high vdd vss
 rin rf_in vss 50 noisy=0
 gpin vss rf_out rf_in vss {GM_PIN}
 gvdd vss rf_out vdd vss {GM_VDD}
