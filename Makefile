@@ -6,7 +6,7 @@ TT_BENCHES := ac noise sparam wakeup
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt venv test check layout layout-png iip3 crossings mc sweep plots clean
+.PHONY: all tt venv test check layout layout-png iip3 crossings mc sweep plots touchstone clean
 
 all: tt
 
@@ -97,6 +97,14 @@ sweep: $(VENV)/.done layout
 # wake-up envelope and two-tone spectrum at ss_cold, from signoff sim runs of records/plots.toml.
 plots: $(VENV)/.done layout
 	python tools/plots.py
+
+# TOUCHSTONE
+# Two-port S-parameters of the IP at the four corners and three modes, in build/touchstone.
+# SCHEMATIC=1 simulates every cell from its schematic, for when a layout trails its schematic.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
+
+touchstone: $(VENV)/.done layout
+	python tools/touchstone.py -j $(JOBS) $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build tests/cases/*/

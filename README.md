@@ -154,6 +154,16 @@ draws the datasheet's curves with tools/plots.py, and `make layout-png` draws th
 pictures in doc/ with tools/layout_png.py. .ci/run installs what CI uses and runs
 `make check`.
 
+`make touchstone` writes two-port S-parameter files of the IP into build/touchstone, one for
+each corner and mode (coldwake_lna_CORNER_MODE.s2p, 50 ohm, 100 MHz to 6 GHz in 10 MHz
+steps), from the touchstone bench of records/touchstone.toml. Port 1 is rf_in and port 2 is
+rf_out without the 150 fF mixer load, each behind an ideal 100 nF DC block, so that an
+integrator adds its own block and load. Without the sparam bench's 10 pF block, whose reactance
+helps the match, S11 reads higher than in the s11 row. The comment lines of each file name the
+corner, the mode, the DC blocks, the commit and, for each cell, whether its extracted layout or
+its schematic was simulated. `make touchstone SCHEMATIC=1` simulates every cell from its
+schematic, which is needed while a layout trails its schematic. The files are not committed.
+
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 It runs every bench at every corner and its mismatch samples, holds each figure to the
 specification, and runs DRC, LVS and extraction on the drawn blocks. Only a run whose last
@@ -170,8 +180,8 @@ the klayout Python module, which the machine's EDA interpreter ($PYTHON_EXE) car
 | layout/ | One Magic script a drawn block |
 | benches/ | ngspice testbenches, their measurement scripts, and the drawn blocks' own benches |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| records/ | Configurations for the records and plots beyond CI (crossing corners, mismatch rows, sweeps) |
+| records/ | Configurations for the records, plots and Touchstone files beyond CI (crossing corners, mismatch rows, sweeps) |
 | model/ | The Python model and its command bench |
 | tests/ | pytest tests of the model, the measurement and record code, planted faults in tests/faults/ |
 | doc/ | Datasheet, design review, design notes, the generated records and plots |
-| tools/ | Generators of the results tables, the records and the plots |
+| tools/ | Generators of the results tables, the records, the plots and the Touchstone files |
