@@ -23,7 +23,7 @@ xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 
 * DEVICE COPIES
-* Extraction renumbers the devices, so each one of the stack is copied here at its drawn size
+* Extraction renumbers the devices, so each one of the stack and M2 is copied here at its drawn size
 * and driven by the node voltages of the circuit. A copy has the terminal voltages of its
 * device and the same model, so its vds and vdss are those of the device.
 e_m1d m1d 0 xdut.xcore.x 0 1
@@ -37,6 +37,9 @@ xm3 m3d m3g m3s 0 sg13_lv_nmos w=24u l=0.13u ng=3 as=4.56p ad=5.76p ps=25.14u pd
 e_td td 0 rf_in 0 1
 e_tg tg 0 xdut.vtail 0 1
 xtail td tg 0 0 sg13_lv_nmos w=72u l=0.5u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u
+e_m2d m2d 0 xdut.xcore.boost 0 1
+e_m2g m2g 0 xdut.xcore.g2 0 1
+xm2 m2d m2g 0 0 sg13_lv_nmos w=112u l=0.13u ng=18 as=23.15p ad=21.28p ps=131.9u pd=118.8u
 e_sd sd 0 rf_out 0 1
 e_sg sg 0 xdut.vsink 0 1
 xsink sd sg 0 0 sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
@@ -48,6 +51,7 @@ let m1_margin_mv = 1e3*(@n.xm1.nsg13_lv_nmos[vds] - @n.xm1.nsg13_lv_nmos[vdss])
 let m3_margin_mv = 1e3*(@n.xm3.nsg13_lv_nmos[vds] - @n.xm3.nsg13_lv_nmos[vdss])
 let tail_margin_mv = 1e3*(@n.xtail.nsg13_lv_nmos[vds] - @n.xtail.nsg13_lv_nmos[vdss])
 let sink_margin_mv = 1e3*(@n.xsink.nsg13_lv_nmos[vds] - @n.xsink.nsg13_lv_nmos[vdss])
+let m2_margin_mv = 1e3*(@n.xm2.nsg13_lv_nmos[vds] - @n.xm2.nsg13_lv_nmos[vdss])
 let least = min(m1_margin_mv, m3_margin_mv)
 let least = min(least, tail_margin_mv)
 let headroom_mv = min(least, sink_margin_mv)
@@ -64,6 +68,7 @@ echo "m1_margin_mv = $&m1_margin_mv"
 echo "m3_margin_mv = $&m3_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
+echo "m2_margin_mv = $&m2_margin_mv"
 echo "stack_sum_mv = $&stack_sum_mv"
 echo "vcas_v = $&vcas_v"
 echo "s1_v = $&s1_v"

@@ -1,8 +1,8 @@
 .subckt bias_ref vddr vb1 vb2 vtail vbuf vsink mmb mhb vss
 .param n_boost=5.7 n_tail=3.3 n_sink=1.8 ; branch currents in units of Iref
 .param wunit=8u ; PMOS mirror width for one Iref
-.param n_boost_medium=6.2 n_tail_medium=1.4 n_sink_medium=1.8 n_buf_medium=0.9 ; units that mode_medium adds
-.param n_boost_high=9.2 n_sink_high=1.8 n_buf_high=0.9 ; units that mode_high adds
+.param n_boost_medium=10 n_tail_medium=0.35 n_sink_medium=1.2 n_buf_medium=1.8 ; units that mode_medium adds
+.param n_boost_high=6 n_sink_high=0.9 n_buf_high=2.7 ; units that mode_high adds
 
 * BETA MULTIPLIER
 XPA na vp vddr vddr sg13_lv_pmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u ; 8 um^2 keeps the 1:1 ratio within 1%
@@ -39,20 +39,20 @@ XPS vsink vp vddr vddr sg13_lv_pmos w={n_sink*wunit} l=1u ng=2 as={n_sink*wunit/
 * MODE UNITS
 * Each group's drains are joined and led through one PMOS switch to its line. The gates stay on
 * vp, because switching the gates would move vp and the loop with it.
-XPBM nbm vp vddr vddr sg13_lv_pmos w={n_boost_medium*wunit} l=1u ng=8 as={n_boost_medium*wunit/8*(2*0.34u+3*0.38u)} ad={n_boost_medium*wunit/8*0.38u*4} ps={2*(n_boost_medium*wunit/8*5+2*0.34u+3*0.38u)} pd={(n_boost_medium*wunit/8+0.38u)*8} ; M2 at 2 times its low-mode current
-XSBM vb2 mmb nbm vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA, 20 mV drop
-XPTM ntm vp vddr vddr sg13_lv_pmos w={n_tail_medium*wunit} l=1u ng=2 as={n_tail_medium*wunit/2*2*0.34u} ad={n_tail_medium*wunit/2*0.38u} ps={2*(n_tail_medium*wunit/2*2+2*0.34u)} pd={(n_tail_medium*wunit/2+0.38u)*2} ; tail 40% up, gm1 for the intercept
-XSTM vtail mmb ntm vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSM nsm vp vddr vddr sg13_lv_pmos w={n_sink_medium*wunit} l=1u ng=2 as={n_sink_medium*wunit/2*2*0.34u} ad={n_sink_medium*wunit/2*0.38u} ps={2*(n_sink_medium*wunit/2*2+2*0.34u)} pd={(n_sink_medium*wunit/2+0.38u)*2} ; sink doubled for the follower's intercept
-XSSM vsink mmb nsm vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPFM nfm vp vddr vddr sg13_lv_pmos w={n_buf_medium*wunit} l=1u ng=2 as={n_buf_medium*wunit/2*2*0.34u} ad={n_buf_medium*wunit/2*0.38u} ps={2*(n_buf_medium*wunit/2*2+2*0.34u)} pd={(n_buf_medium*wunit/2+0.38u)*2} ; lifts vbuf about 0.1 V, so the sink keeps its headroom
-XSFM vbuf mmb nfm vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPBH nbh vp vddr vddr sg13_lv_pmos w={n_boost_high*wunit} l=1u ng=8 as={n_boost_high*wunit/8*(2*0.34u+3*0.38u)} ad={n_boost_high*wunit/8*0.38u*4} ps={2*(n_boost_high*wunit/8*5+2*0.34u+3*0.38u)} pd={(n_boost_high*wunit/8+0.38u)*8} ; M2 at 3.5 times its low-mode current
-XSBH vb2 mhb nbh vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XSBM
-XPSH nsh vp vddr vddr sg13_lv_pmos w={n_sink_high*wunit} l=1u ng=2 as={n_sink_high*wunit/2*2*0.34u} ad={n_sink_high*wunit/2*0.38u} ps={2*(n_sink_high*wunit/2*2+2*0.34u)} pd={(n_sink_high*wunit/2+0.38u)*2} ; sink tripled for the follower's output resistance
-XSSH vsink mhb nsh vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPFH nfh vp vddr vddr sg13_lv_pmos w={n_buf_high*wunit} l=1u ng=2 as={n_buf_high*wunit/2*2*0.34u} ad={n_buf_high*wunit/2*0.38u} ps={2*(n_buf_high*wunit/2*2+2*0.34u)} pd={(n_buf_high*wunit/2+0.38u)*2} ; vbuf up as much again
-XSFH vbuf mhb nfh vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBM nbm vp vddr vddr sg13_lv_pmos w={n_boost_medium*wunit} l=1u ng=8 as={n_boost_medium*wunit/8*(2*0.34u+3*0.38u)} ad={n_boost_medium*wunit/8*0.38u*4} ps={2*(n_boost_medium*wunit/8*5+2*0.34u+3*0.38u)} pd={(n_boost_medium*wunit/8+0.38u)*8} ; M2 near twice its low-mode current, the noise lever at 85 C
+XSBM vb2 mmb nbm vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=12.72u ; under 50 mV at ss_cold, where vb2 leaves 0.45 V
+XPTM ntm vp vddr vddr sg13_lv_pmos w={n_tail_medium*wunit} l=1u ng=2 as={n_tail_medium*wunit/2*2*0.34u} ad={n_tail_medium*wunit/2*0.38u} ps={2*(n_tail_medium*wunit/2*2+2*0.34u)} pd={(n_tail_medium*wunit/2+0.38u)*2} ; tail 10% up, as much as M3 keeps at ff_hot
+XSTM vtail mmb ntm vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPSM nsm vp vddr vddr sg13_lv_pmos w={n_sink_medium*wunit} l=1u ng=2 as={n_sink_medium*wunit/2*2*0.34u} ad={n_sink_medium*wunit/2*0.38u} ps={2*(n_sink_medium*wunit/2*2+2*0.34u)} pd={(n_sink_medium*wunit/2+0.38u)*2} ; sink 1.7 times, the follower's intercept
+XSSM vsink mmb nsm vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPFM nfm vp vddr vddr sg13_lv_pmos w={n_buf_medium*wunit} l=1u ng=2 as={n_buf_medium*wunit/2*2*0.34u} ad={n_buf_medium*wunit/2*0.38u} ps={2*(n_buf_medium*wunit/2*2+2*0.34u)} pd={(n_buf_medium*wunit/2+0.38u)*2} ; lifts vbuf, so the sink keeps its headroom at ss_hot
+XSFM vbuf mmb nfm vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBH nbh vp vddr vddr sg13_lv_pmos w={n_boost_high*wunit} l=1u ng=8 as={n_boost_high*wunit/8*(2*0.34u+3*0.38u)} ad={n_boost_high*wunit/8*0.38u*4} ps={2*(n_boost_high*wunit/8*5+2*0.34u+3*0.38u)} pd={(n_boost_high*wunit/8+0.38u)*8} ; M2 current further up in the high mode
+XSBH vb2 mhb nbh vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=12.72u ; same as XSBM
+XPSH nsh vp vddr vddr sg13_lv_pmos w={n_sink_high*wunit} l=1u ng=2 as={n_sink_high*wunit/2*2*0.34u} ad={n_sink_high*wunit/2*0.38u} ps={2*(n_sink_high*wunit/2*2+2*0.34u)} pd={(n_sink_high*wunit/2+0.38u)*2} ; sink 2.2 times, the follower's output resistance
+XSSH vsink mhb nsh vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPFH nfh vp vddr vddr sg13_lv_pmos w={n_buf_high*wunit} l=1u ng=2 as={n_buf_high*wunit/2*2*0.34u} ad={n_buf_high*wunit/2*0.38u} ps={2*(n_buf_high*wunit/2*2+2*0.34u)} pd={(n_buf_high*wunit/2+0.38u)*2} ; vbuf further up for the larger sink current
+XSFH vbuf mhb nfh vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * REPLICAS
 XR2 vb2 vb2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; M2 at L 0.13, 1 um^2 for its mismatch, 39 uA at tt

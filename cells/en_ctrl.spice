@@ -26,8 +26,9 @@ XPHT mht mhb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XNHT mht mhb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * R2 SWITCH DRIVER
-* The weak pull-up charges the switch gate's 0.5 pF for about 150 ns, so on a change out of the
-* high mode R2 returns only after M2's current has fallen. The pull-down turns the switch on at once.
-XPHR mhr mht vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 2 uA
+* The weak pull-up charges the switch gate's 0.5 pF for 60 to 100 ns, so on a change out of the
+* high mode R2 returns only after M2's current has fallen (Rb2 Cc2 is about 25 ns). The pull-down
+* turns the switch on at once.
+XPHR mhr mht vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 4 uA
 XNHR mhr mht vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends en_ctrl

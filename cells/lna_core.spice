@@ -32,9 +32,11 @@ XCC1 boost g1 cap_cmim w=26u l=26u ; 1 pF against Cgs1 keeps 0.9 of A
 XRB1 vb1 g1 vss rppd w=0.5u l=48u b=0 ; 25 kohm, 25 ns with Cc1
 
 * HIGH-MODE R2
-* A triode PMOS in parallel with R2 in the high mode, small because every fF on boost costs the
-* low mode's match. Its gate is held at AC ground by XCH, since the driver's noise would reach boost.
-XSRH boost mhr r2m r2m sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=12.72u ; about 300 ohm at tt, R2 near 190 ohm with XR2
+* A second R2 branch, switched on in the high mode. The switch sits at r2m behind the poly, so
+* in the low mode boost sees its 10 fF through 150 ohm; every fF on boost costs the low mode's match.
+* Its gate is held at AC ground by XCH, since the driver's noise would reach boost.
+XR2H boost r2h vss rppd w=2u l=1.09u b=0 ; 150 ohm, the branch's fixed part
+XSRH r2h mhr r2m r2m sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=9.72u ; about 360 ohm at tt in triode, its own well
 XCH mhr vss cap_cmim w=18u l=18u ; 0.5 pF, also the delay capacitor of the switch's turn-off
 
 * R2 RAIL
