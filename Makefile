@@ -89,7 +89,7 @@ mc: $(VENV)/.done layout
 	python tools/records.py mc --samples 200 --tone-samples 20
 
 # The model's gain, NF and S11 against frequency and its sensitivity against the next stage's
-# NF, at the four corners, from one model bench run.
+# NF, at the four corners, from one model bench run in each mode.
 sweep: $(VENV)/.done layout
 	python -m model.sweep
 

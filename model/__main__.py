@@ -1,14 +1,16 @@
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, distortion, lna, ngspice, params, receiver
+from . import blocks, distortion, lna, modes, ngspice, params, receiver
 
 ROOT = Path(__file__).resolve().parents[1]
 BAND = np.linspace(2.40e9, 2.48e9, 9)
 F_RF = blocks.F_RF
+MODE_PARAMETERS = re.compile(r"^\.param mode_medium=\S+ mode_high=\S+[ \t]*$", re.MULTILINE)
 
 
 def environment():
@@ -17,20 +19,47 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise params.ParameterError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    env = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    env["mode"] = modes.from_environment(os.environ)
+    return env
 
 
 # BLOCK SIMULATIONS
 def extract(env):
     folder = Path(env["dir"])
     header, netlist = env["header"], env["netlist"]
-    circuit = blocks.circuit(header, netlist, ROOT, folder)
+    circuit = blocks.circuit(header, netlist, ROOT, folder, env["mode"])
     op = {name[len("op_"):]: value for name, value in circuit.items() if name.startswith("op_")}
     core, tail, buffer, bias = (blocks.block(name, header, netlist, op, folder)
                                 for name in ("core", "tail", "buffer", "bias"))
     wires = params.wire_loads(ROOT / "cells/coldwake_lna.spice")
-    return params.from_blocks(env["corner"], float(env["temp"]), float(env["vdd"]), circuit, core, tail,
-                              buffer, bias, wires, 2 * np.pi * F_RF)
+    parameters = params.from_blocks(env["corner"], env["mode"], float(env["temp"]), float(env["vdd"]), circuit,
+                                    core, tail, buffer, bias, wires, 2 * np.pi * F_RF)
+    return parameters, circuit["idd"]
+
+
+# SUPPLY POWER
+def powers(env, idd):
+    """Supply power in each mode at the run's corner, W, with the run's own mode from its circuit deck."""
+    folder = Path(env["dir"])
+    currents = {mode: idd if mode == env["mode"] else blocks.supply_current(env["header"], env["netlist"], ROOT,
+                                                                           folder, mode)
+                for mode in modes.MODES}
+    return {mode: float(env["vdd"]) * current for mode, current in currents.items()}
+
+
+def two_tone_deck(text, header, netlist, mode):
+    """The two-tone bench's deck with the run's models and cells, and its mode pins set to the mode.
+
+    The bench's own .param line for the pins is rewritten, because it follows the header and
+    would otherwise hold the pins low."""
+    title, _, body = text.partition("\n")
+    medium, high = modes.MODES[mode]
+    body, count = MODE_PARAMETERS.subn(f".param mode_medium={medium} mode_high={high}", body)
+    if count != 1:
+        raise ngspice.SimulationError(f"two_tone: the bench holds {count} .param lines for the mode pins, "
+                                      "one expected")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}"
 
 
 def two_tone(env):
@@ -40,8 +69,7 @@ def two_tone(env):
     from waveform_file import MeasurementError, load_waveforms
 
     folder = Path(env["dir"])
-    title, _, body = (ROOT / "benches/two_tone.sp").read_text().partition("\n")
-    deck = f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body.replace('$ROOT', str(ROOT))}"
+    deck = two_tone_deck((ROOT / "benches/two_tone.sp").read_text(), env["header"], env["netlist"], env["mode"])
     ngspice.run(deck, folder, "two_tone")
     try:
         waves = load_waveforms(folder / "two_tone.dat", measurement.COLUMNS, measurement.MIN_ROWS)
@@ -83,9 +111,10 @@ def figures(p):
 def main():
     try:
         env = environment()
-        parameters = extract(env)
+        parameters, idd = extract(env)
         values = figures(parameters)
         values["transistor_iip3_dbm"] = two_tone(env)
+        power = powers(env, idd)
     except (ngspice.SimulationError, params.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -95,6 +124,9 @@ def main():
         return 1
 
     values["iip3_delta_db"] = values["iip3_dbm"] - values["transistor_iip3_dbm"]
+    values["power_mw"] = power[env["mode"]] * 1e3
+    values.update({f"power_{mode}_mw": value * 1e3 for mode, value in power.items()})
+    values["battery_gain"] = modes.battery_gain(power)
     bad = [name for name, value in values.items() if not np.isfinite(value)]
     if bad:
         print(f"model: {', '.join(bad)} not finite", file=sys.stderr)

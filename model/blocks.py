@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import modes, ngspice
 
 F_LOW = 10e6  # far below every RF pole; every net is forced, so no bias network corner enters
 F_RF = 2.44e9
@@ -16,18 +16,21 @@ MIN_SELF_S = 1e-6  # a forced net below this is not connected to its block
 # BLOCKS
 # Each block is simulated alone with every signal net forced to its operating point in the
 # whole circuit, so each source current is one row of the block's admittance matrix. Inner
-# nets are forced by their flattened names.
+# nets are forced by their flattened names. The mode lines are bias nets like vdd, forced to
+# their levels in the run's mode.
 BLOCKS = {
     "core": {
-        "instance": "xcore s1 d1 vb1 vb2 vtail vdd 0 lna_core",
+        "instance": "xcore s1 d1 vb1 vb2 vtail mhr vdd 0 lna_core",
         "signal": {"s1": "s1", "d1": "d1", "g1": "xcore.g1", "x": "xcore.x", "boost": "xcore.boost",
                    "g2": "xcore.g2", "vb1": "vb1", "vb2": "vb2", "vtail": "vtail", "rlm": "xcore.rlm",
                    "r2m": "xcore.r2m", "vcas": "xcore.vcas"},
-        "bias": {"vdd": "vdd"},
+        "bias": {"vdd": "vdd", "mhr": "mhr"},
         # device: the nets that control its current, and the net where the current is read
         # with the sign that makes it flow from drain to source
         # M3's gate net vcas is held at its operating point in the sweep, because the 1 pF at
         # vcas keeps its swing far below that of x and d1.
+        # The current read at boost also holds R2 and the switch XSRH, so their own curvature in
+        # v(boost) is in M2's terms. r2m is held, because Cf keeps it near AC ground.
         "sweeps": {"m1": (("g1", "s1", "x"), "s1", 1), "m3": (("x", "d1"), "d1", -1),
                    "m2": (("g2", "boost"), "boost", -1)},
         # pairs of nets joined by one noisy element, whose noise is read from their difference
@@ -48,12 +51,14 @@ BLOCKS = {
         "sweeps": {"mf": (("gf", "out"), "out", 1)},
         "pairs": (("dbuf", "out"),),
     },
-    # The reference as its lines see it, with its header held on by en
+    # The reference as its lines see it, with its header held on by en and its mode units set
+    # by the mode lines
     "bias": {
-        "instance": "xen en vdd vddr vb1 vb2 vtail vbuf vsink 0 en_ctrl\n"
-                    "xref vddr vb1 vb2 vtail vbuf vsink 0 bias_ref",
+        "instance": "xen en mode_medium mode_high vdd vddr vb1 vb2 vtail vbuf vsink mmb mhb mhr 0 en_ctrl\n"
+                    "xref vddr vb1 vb2 vtail vbuf vsink mmb mhb 0 bias_ref",
         "signal": {"vb1": "vb1", "vb2": "vb2", "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink"},
-        "bias": {"vdd": "vdd", "en": "en"},
+        "bias": {"vdd": "vdd", "en": "en", "mode_medium": "mode_medium", "mode_high": "mode_high",
+                 "mmb": "mmb", "mhb": "mhb", "mhr": "mhr"},
         "sweeps": {},
         "pairs": (),
     },
@@ -65,7 +70,8 @@ CIRCUIT_NETS = {
     "boost": "xdut.xcore.boost", "g2": "xdut.xcore.g2", "gf": "xdut.xbuf.gf", "out": "rf_out",
     "vb1": "xdut.vb1", "vb2": "xdut.vb2", "vtail": "xdut.vtail", "vbuf": "xdut.vbuf",
     "vsink": "xdut.vsink", "rlm": "xdut.xcore.rlm", "r2m": "xdut.xcore.r2m", "vcas": "xdut.xcore.vcas",
-    "dbuf": "xdut.xbuf.dbuf", "vdd": "vdd", "en": "en",
+    "dbuf": "xdut.xbuf.dbuf", "vdd": "vdd", "en": "en", "mode_medium": "mode_medium",
+    "mode_high": "mode_high", "mmb": "xdut.mmb", "mhb": "xdut.mhb", "mhr": "xdut.mhr",
 }
 
 
@@ -74,21 +80,36 @@ def preamble(title, header, netlist):
 
 
 # WHOLE CIRCUIT
-def circuit_deck(header, netlist, root):
-    lines = [preamble("model whole circuit operating point and gain", header, netlist),
-             f".include {root}/cells/coldwake_lna.spice",
-             f".include {root}/benches/en_driver.spice",
-             "vdd vdd 0 {vdd}",
-             "ven en_n 0 0",
-             "xdrive en_n en vdd 0 en_driver",
-             "vsrc src 0 dc 0 ac 1",
-             "rsrc src port 50",
-             "cblock port rf_in 10p",
-             "xdut rf_in rf_out en vdd 0 coldwake_lna",
-             "cload rf_out 0 150f",
-             ".control",
-             "set num_threads=1",
-             "op"]
+# The mode pins are driven like en, through the benches' inverter drivers. The pin levels are
+# written as numbers, because signoff's header sets mode_medium and mode_high only for a row
+# that names them. vsupply reads the LNA's own supply current, without the drivers'.
+def testbench(title, header, netlist, root, mode):
+    medium, high = modes.MODES[mode]
+    return [preamble(title, header, netlist),
+            f".include {root}/cells/coldwake_lna.spice",
+            f".include {root}/benches/en_driver.spice",
+            "vdd vdd 0 {vdd}",
+            "ven en_n 0 0",
+            "xdrive en_n en vdd 0 en_driver",
+            f"vmm mode_medium_n 0 {{vdd*{1 - medium}}}",
+            "xdrive_medium mode_medium_n mode_medium vdd 0 en_driver",
+            f"vmh mode_high_n 0 {{vdd*{1 - high}}}",
+            "xdrive_high mode_high_n mode_high vdd 0 en_driver",
+            "vsupply vdd vdd_lna 0",
+            "vsrc src 0 dc 0 ac 1",
+            "rsrc src port 50",
+            "cblock port rf_in 10p",
+            "xdut rf_in rf_out en mode_medium mode_high vdd_lna 0 coldwake_lna",
+            "cload rf_out 0 150f",
+            ".control",
+            "set num_threads=1",
+            "op",
+            "let idd = i(vsupply)",
+            'echo "idd = $&idd"']
+
+
+def circuit_deck(header, netlist, root, mode):
+    lines = testbench(f"model whole circuit operating point and gain, {mode} mode", header, netlist, root, mode)
     for name, net in CIRCUIT_NETS.items():
         lines += [f"let op_{name} = v({net})", f'echo "op_{name} = $&op_{name}"']
     lines += [f"ac lin 1 {F_RF:g} {F_RF:g}",
@@ -102,13 +123,22 @@ def circuit_deck(header, netlist, root):
     return "\n".join(lines)
 
 
-def circuit(header, netlist, root, folder):
-    figures = ngspice.run(circuit_deck(header, netlist, root), folder, "circuit")
-    needed = [f"op_{name}" for name in CIRCUIT_NETS] + ["gain_db", "s11_db"]
+def circuit(header, netlist, root, folder, mode):
+    figures = ngspice.run(circuit_deck(header, netlist, root, mode), folder, "circuit")
+    needed = [f"op_{name}" for name in CIRCUIT_NETS] + ["idd", "gain_db", "s11_db"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ngspice.SimulationError(f"circuit: no {', '.join(missing)} printed")
     return figures
+
+
+def supply_current(header, netlist, root, folder, mode):
+    """The LNA's supply current at the whole circuit's operating point in a mode, A."""
+    lines = testbench(f"model supply current, {mode} mode", header, netlist, root, mode)
+    figures = ngspice.run("\n".join(lines + [".endc", ".end", ""]), folder, f"supply_{mode}")
+    if "idd" not in figures:
+        raise ngspice.SimulationError(f"supply_{mode}: no idd printed")
+    return figures["idd"]
 
 
 # ONE BLOCK

@@ -7,7 +7,7 @@ from . import lna
 DEVICES = {
     "m1": {"branch": ("x", "s1"), "controls": ("g1", "s1", "x")},
     "m3": {"branch": ("d1", "x"), "controls": ("x", "d1")},
-    "m2": {"branch": ("boost", None), "controls": ("g2", "boost")},
+    "m2": {"branch": ("boost", None), "controls": ("g2", "boost")},  # R2 and XSRH too, see blocks.py
     "tail": {"branch": ("s1", None), "controls": ("s1",)},
     "mf": {"branch": ("dbuf", "out"), "controls": ("gf", "out")},
 }

@@ -22,6 +22,7 @@ def drain_currents(p, v):
         "m3": p.gm3 * (v["vcas"] - v["x"]) - p.gmb3 * v["x"] + p.gds3 * (v["d1"] - v["x"]),  # d1 to x
         "mc": p.gmc * v["vtail"] + p.gdsc * v["vcas"],  # vcas to ground
         "m2": p.gm2 * v["g2"] + p.gds2 * v["boost"],  # boost to ground
+        "srh": p.gmsr * v["r2m"],  # r2m to boost, the switch's channel conductance is in r2
         "mf": p.gmf * (v["gf"] - v["out"]) - p.gmbf * v["out"] + p.gdsf * (v["dbuf"] - v["out"]),  # dbuf to out
     }
 
@@ -41,8 +42,8 @@ def kcl(p, v, s, load=True):
         "d1": (v["d1"] - v["rlm"]) / p.rlb + i["m3"],
         "rlm": v["rlm"] / p.rla + (v["rlm"] - v["d1"]) / p.rlb,
         "vcas": v["vcas"] / p.rc + i["mc"],
-        "boost": (v["boost"] - v["r2m"]) / p.r2 + i["m2"],
-        "r2m": v["r2m"] / p.rf + (v["r2m"] - v["boost"]) / p.r2,
+        "boost": (v["boost"] - v["r2m"]) / p.r2 + i["m2"] - i["srh"],
+        "r2m": v["r2m"] / p.rf + (v["r2m"] - v["boost"]) / p.r2 + i["srh"],
         "g2": (v["g2"] - v["vb2"]) / p.rb2,
         "gf": (v["gf"] - v["vbuf"]) / p.rb3,
         "dbuf": v["dbuf"] / p.rd + i["mf"],

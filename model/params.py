@@ -16,6 +16,7 @@ class ParameterError(Exception):
 @dataclass
 class Parameters:
     corner: str
+    mode: str
     temp_c: float
     vdd: float
 
@@ -37,7 +38,8 @@ class Parameters:
     # GM BOOST
     gm2: float
     gds2: float
-    r2: float  # r2m to boost
+    r2: float  # r2m to boost, with the switch XSRH's channel in parallel
+    gmsr: float  # XSRH from r2m, its source, with its gate on mhr at AC ground
     rf: float  # vdd to r2m
     rb1: float
     rb2: float
@@ -77,7 +79,8 @@ class Parameters:
 # WIRE LOADS
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
-# The en_ctrl inverter outputs (xen.pdh, xen.pdc) sit at a rail while the LNA is on and are left out.
+# The en_ctrl inverter outputs (xen.pdh, xen.pdc) and the mode lines (mmb, mhb, mhr) sit at a
+# rail while the LNA is on and are left out.
 WIRE_NETS = {"rf_in": "s1", "d1": "d1", "xbuf.gf": "gf", "rf_out": "out", "vb1": "vb1", "vb2": "vb2",
              "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink", "xbuf.dbuf": "dbuf"}
 
@@ -118,28 +121,30 @@ def capacitances(block, omega):
     return square(block, block["rf"].imag / omega)
 
 
-def from_blocks(corner, temp_c, vdd, circuit, core, tail, buffer, bias, wires, omega):
+def from_blocks(corner, mode, temp_c, vdd, circuit, core, tail, buffer, bias, wires, omega):
     def g(block, row, column):
         return element(block["low"].real, block["rows"], block["columns"], row, column)
 
-    # Each conductance is read where only its own element reaches.
+    # Each conductance is read where only its own element reaches. R2 and the switch's channel
+    # share both their nets, so they are read as one.
     gds1 = -g(core, "s1", "x")
     gm1 = g(core, "x", "g1")
     gds3 = -g(core, "x", "d1")
     gm3 = -g(core, "x", "vcas")
     rc = -1 / g(core, "vdd", "vcas")
     r2 = -1 / g(core, "r2m", "boost")
+    gmsr = -g(core, "boost", "r2m") - 1 / r2
     gmf = g(buffer, "dbuf", "gf")
     rd = -1 / g(buffer, "vdd", "dbuf")
     gdsf = g(buffer, "dbuf", "dbuf") - 1 / rd
     gmbf = -g(buffer, "dbuf", "out") - gmf - gdsf
     values = dict(
-        corner=corner, temp_c=temp_c, vdd=vdd,
+        corner=corner, mode=mode, temp_c=temp_c, vdd=vdd,
         gm1=gm1, gmb1=g(core, "s1", "s1") - gm1 - gds1, gds1=gds1,
         gm3=gm3, gmb3=g(core, "x", "x") - gds1 - gds3 - gm3, gds3=gds3,
         rla=-1 / g(core, "vdd", "rlm"), rlb=-1 / g(core, "rlm", "d1"),
         rc=rc, gmc=g(core, "vcas", "vtail"), gdsc=g(core, "vcas", "vcas") - 1 / rc,
-        gm2=g(core, "boost", "g2"), gds2=g(core, "boost", "boost") - 1 / r2, r2=r2,
+        gm2=g(core, "boost", "g2"), gds2=g(core, "boost", "boost") - 1 / r2, r2=r2, gmsr=gmsr,
         rf=-1 / g(core, "vdd", "r2m"),
         rb1=-1 / g(core, "vb1", "g1"), rb2=-1 / g(core, "vb2", "g2"),
         g_tail=g(tail, "s1", "s1"), gm_tail=g(tail, "s1", "vtail"),
@@ -160,7 +165,8 @@ def from_blocks(corner, temp_c, vdd, circuit, core, tail, buffer, bias, wires, o
 
 
 def noise_currents(core, tail, buffer, bias):
-    """Each noisy element's own current, from the short-circuit noise at its nets."""
+    """Each noisy element's own current, from the short-circuit noise at its nets. The noise
+    between boost and r2m is that of R2 and the switch together."""
     at_core, at_buffer = core["noise"], buffer["noise"]
     rlb = core["shared"][("d1", "rlm")]
     r2 = core["shared"][("boost", "r2m")]
@@ -235,7 +241,7 @@ def check_redundant(parameters, core, buffer):
         (core, "d1", "x", -(p.gm3 + p.gmb3 + p.gds3)), (core, "d1", "vcas", p.gm3),
         (core, "d1", "d1", 1 / p.rlb + p.gds3), (core, "d1", "rlm", -1 / p.rlb),
         (core, "rlm", "rlm", 1 / p.rla + 1 / p.rlb), (core, "vdd", "d1", 0.0),
-        (core, "r2m", "r2m", 1 / p.rf + 1 / p.r2), (core, "boost", "r2m", -1 / p.r2),
+        (core, "r2m", "r2m", 1 / p.rf + 1 / p.r2 + p.gmsr),
         (core, "g1", "g1", 1 / p.rb1), (core, "g2", "g2", 1 / p.rb2),
         (buffer, "out", "gf", -p.gmf), (buffer, "out", "dbuf", -p.gdsf),
         (buffer, "gf", "gf", 1 / p.rb3), (buffer, "gf", "vbuf", -1 / p.rb3),

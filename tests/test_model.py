@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -7,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import distortion, lna, ngspice, params, receiver
+import model.__main__ as bench
+from model import blocks, distortion, lna, modes, ngspice, params, receiver
 
 ROOT = Path(__file__).resolve().parents[1]
 BIAS_NETS = ("vb1", "vb2", "vtail", "vbuf", "vsink")
@@ -23,10 +25,10 @@ def circuit(**changes):
     """A common gate with no parasitics, no boost and a quiet, linear circuit around it."""
     # The milliohm rail resistors hold rlm, r2m and dbuf at AC ground.
     values = dict(
-        corner="test", temp_c=27.0, vdd=1.2,
+        corner="test", mode="low", temp_c=27.0, vdd=1.2,
         gm1=5e-3, gmb1=0.0, gds1=0.0, gm3=5e-3, gmb3=0.0, gds3=0.0, rla=1e-3, rlb=750.0,
         rc=2.2e3, gmc=1e-4, gdsc=0.0,
-        gm2=0.0, gds2=0.0, r2=500.0, rf=1e-3, rb1=1e6, rb2=1e6,
+        gm2=0.0, gds2=0.0, r2=500.0, gmsr=0.0, rf=1e-3, rb1=1e6, rb2=1e6,
         g_tail=0.0, gm_tail=0.0, gmf=6e-3, gmbf=0.0, gdsf=0.0, rd=1e-3, g_sink=1e-4, gm_sink=0.0, rb3=25e3,
         g_bias={net: {net: 1.0} for net in BIAS_NETS},  # bias lines held at AC ground
         c_core={}, c_tail={}, c_buffer={}, c_bias={}, c_wire={},
@@ -62,6 +64,16 @@ def test_boost_divides_rin_by_one_plus_a():
     a = 12e-3 / (1 / 500.0 + 0.5e-3)
     assert lna.boost_gain(p, 2.44e9) == pytest.approx(a, rel=1e-3)
     assert lna.input_impedance(p, 2.44e9).real == pytest.approx(1 / (5e-3 * (1 + a)), rel=1e-3)
+
+
+def test_r2_switch_sits_between_boost_and_r2m():
+    # The switch's channel is in r2, and its gm from r2m, its source, drives current into boost.
+    p = circuit(r2=380.0, gmsr=2e-3, rf=41.0)
+    y = lna.admittance(p, 0.0).real
+    boost, r2m = lna.NODES.index("boost"), lna.NODES.index("r2m")
+    assert y[boost, r2m] == pytest.approx(-(1 / 380.0 + 2e-3))
+    assert y[r2m, boost] == pytest.approx(-1 / 380.0)
+    assert y[r2m, r2m] == pytest.approx(1 / 41.0 + 1 / 380.0 + 2e-3)
 
 
 # NOISE
@@ -169,6 +181,114 @@ def test_wire_loads_of_the_top_level():
 @pytest.mark.parametrize("text, value", [("25f", 25e-15), ("1.5p", 1.5e-12), ("2meg", 2e6), ("10", 10.0)])
 def test_spice_numbers(text, value):
     assert params.spice_number(text) == pytest.approx(value)
+
+
+# MODES
+def test_unset_mode_is_low():
+    assert modes.from_environment({}) == "low"
+
+
+@pytest.mark.parametrize("medium, high, mode", [("0", "0", "low"), ("1.0", None, "medium"), ("1", "0.0", "medium"),
+                                                ("1.0", "1.0", "high")])
+def test_mode_from_signoff_values(medium, high, mode):
+    environ = {name: value for name, value in zip(modes.PIN_VARIABLES, (medium, high)) if value is not None}
+    assert modes.from_environment(environ) == mode
+
+
+@pytest.mark.parametrize("value", ["2", "0.5", "-1", "high", "", "nan"])
+def test_bad_mode_value_fails(value):
+    with pytest.raises(params.ParameterError, match=f"SIGNOFF_MODE_HIGH must be 0 or 1, it is '{value}'"):
+        modes.from_environment({"SIGNOFF_MODE_MEDIUM": "1", "SIGNOFF_MODE_HIGH": value})
+
+
+def test_high_pin_alone_is_no_mode():
+    with pytest.raises(params.ParameterError, match="is no mode"):
+        modes.from_environment({"SIGNOFF_MODE_HIGH": "1"})
+
+
+def test_battery_gain_known_answer():
+    # 4 / (0.76 + 0.23 * 2 + 0.01 * 4)
+    assert modes.battery_gain({"low": 1.0, "medium": 2.0, "high": 4.0}) == pytest.approx(4 / 1.26, rel=1e-12)
+    assert modes.battery_gain({"low": 3.0, "medium": 3.0, "high": 3.0}) == pytest.approx(1.0)
+
+
+def test_usage_adds_up_to_one():
+    assert sum(modes.USAGE.values()) == pytest.approx(1.0)
+
+
+# TOY TOP LEVEL
+# Its supply current is 1 mA plus 1 mA for each mode pin that is high, and the toy drivers
+# draw 1 mA each from vdd, which the model's supply reading must leave out.
+TOY_TOP = """.subckt coldwake_lna rf_in rf_out en mode_medium mode_high vdd vss
+ibase vdd vss 1m
+gmedium vdd vss mode_medium vss {1m/1.2}
+ghigh vdd vss mode_high vss {1m/1.2}
+rin rf_in vss 50
+rout rf_out vss 1k
+.ends coldwake_lna
+"""
+TOY_DRIVER = """.subckt en_driver in out vdd vss
+bout out vss v = v(vdd) - v(in)
+rsupply vdd vss 1.2k
+.ends en_driver
+"""
+
+
+def test_supply_current_follows_the_mode_pins(case_dir):
+    (case_dir / "cells").mkdir()
+    (case_dir / "benches").mkdir()
+    (case_dir / "cells/coldwake_lna.spice").write_text(TOY_TOP)
+    (case_dir / "benches/en_driver.spice").write_text(TOY_DRIVER)
+    (case_dir / "header.spice").write_text(".param vdd=1.2\n")
+    (case_dir / "netlist.spice").write_text("")
+    current = {mode: blocks.supply_current(case_dir / "header.spice", case_dir / "netlist.spice", case_dir,
+                                           case_dir, mode)
+               for mode in modes.MODES}
+    assert current["low"] == pytest.approx(1e-3, rel=1e-6)
+    assert current["medium"] == pytest.approx(2e-3, rel=1e-6)
+    assert current["high"] == pytest.approx(3e-3, rel=1e-6)
+
+
+# DECKS AND PORTS
+def subckt_ports(name):
+    for path in [*(ROOT / "cells").glob("*.spice"), ROOT / "benches/en_driver.spice"]:
+        match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", path.read_text())
+        if match:
+            return match.group(1).split()
+    raise AssertionError(f"no subcircuit {name} in cells/ or the driver")
+
+
+def instances(lines):
+    return [line.split() for line in lines if line.lower().startswith("x")]
+
+
+def test_block_instances_have_the_cells_ports():
+    found = [fields_ for block in blocks.BLOCKS.values() for fields_ in instances(block["instance"].split("\n"))]
+    found += instances(blocks.testbench("test", "header", "netlist", ROOT, "low"))
+    assert {fields_[-1] for fields_ in found} >= {"lna_core", "lna_tail", "out_buf", "en_ctrl", "bias_ref",
+                                                  "coldwake_lna"}
+    for fields_ in found:
+        assert len(fields_) - 2 == len(subckt_ports(fields_[-1])), " ".join(fields_)
+
+
+@pytest.mark.parametrize("name, lines", [("core", ("mhr",)), ("bias", ("mmb", "mhb", "mhr"))])
+def test_block_decks_force_the_mode_lines(name, lines):
+    op = {net: 0.5 for net in blocks.CIRCUIT_NETS}
+    deck = blocks.block_deck(name, "header", "netlist", op)
+    for line in lines:
+        assert f"v_{line} {line} 0 dc 0.5 ac 0" in deck
+
+
+@pytest.mark.parametrize("mode", list(modes.MODES))
+def test_two_tone_deck_runs_in_the_mode(mode):
+    deck = bench.two_tone_deck((ROOT / "benches/two_tone.sp").read_text(), "header", "netlist", mode)
+    medium, high = modes.MODES[mode]
+    assert re.findall(r"(?m)^\.param mode_medium=.*$", deck) == [f".param mode_medium={medium} mode_high={high}"]
+
+
+def test_two_tone_deck_without_mode_parameters_fails():
+    with pytest.raises(ngspice.SimulationError, match="0 .param lines for the mode pins"):
+        bench.two_tone_deck("title\nvdd vdd 0 {vdd}\n.end\n", "header", "netlist", "high")
 
 
 # THE SOLVER AGAINST NGSPICE

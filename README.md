@@ -131,13 +131,19 @@ signoff/pending.
 
 model/ is a Python package (numpy, scipy and scikit-rf) that solves the small-signal circuit
 of the whole LNA from named elements: gm1, gmb1 and gds1, the cascode and its gate line, RL's
-two parts, gm2, R2 and ro2, R2's rail resistor, the tail, and the follower with its drain
-filter, with each block's capacitance matrix as simulated. It gives the
-gain, input impedance, S11, noise figure, a third-order Volterra intercept and the Friis
+two parts, gm2, R2 and ro2 with the high mode's R2 switch, R2's rail resistor, the tail, and
+the follower with its drain filter, with each block's capacitance matrix as simulated. It gives
+the gain, input impedance, S11, noise figure, a third-order Volterra intercept and the Friis
 sensitivity through the available gain. Its bench (`model` in signoff/coldwake.toml) runs the
 whole circuit and then each block alone with its nets forced to the operating point, at the
 corner being judged, so every parameter comes from the extracted blocks at that corner. The
 same run holds the transistors' gain and two-tone intercept beside the model's.
+
+The bench runs in the mode that signoff sets on mode_medium and mode_high, and in the low mode
+when a row sets neither. It also prints the supply power of each mode at the corner and the
+battery-life gain over an LNA held in the high mode, weighted by the usage of the FD-SOI
+paper's channel-aware receiver (76% low, 23% medium and 1% high, "An Ultra-Low Power 28 nm
+FD-SOI Low Noise Amplifier Based on Channel Aware Receiver System Analysis", section 3).
 
 ## Running
 
@@ -149,7 +155,7 @@ same run holds the transistors' gain and two-tone intercept beside the model's.
 
 Beyond CI, `make crossings` writes doc/crossings_record.md, `make mc` writes
 doc/mc_record.md, `make iip3` writes doc/iip3_record.md, `make sweep` writes
-doc/model_sweep.md and doc/sensitivity.png from the model at the four corners, `make plots`
+doc/model_sweep.md and doc/sensitivity.png from the model at the four corners in each mode, `make plots`
 draws the datasheet's curves with tools/plots.py, and `make layout-png` draws the layout
 pictures in doc/ with tools/layout_png.py. .ci/run installs what CI uses and runs
 `make check`.
