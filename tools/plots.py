@@ -17,6 +17,7 @@ from PIL import Image
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import mode_change  # noqa: E402
 import two_tone  # noqa: E402
 import wakeup_envelope  # noqa: E402
 from waveform_file import MeasurementError, hermite, load_waveforms  # noqa: E402
@@ -28,7 +29,7 @@ OUT = ROOT / "build/plots"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SLOW_CORNER = "ss_cold"
 JOBS = 3
-RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
+RESULT = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 # FREQUENCY SWEEPS
 BAND = (2.40e9, 2.48e9)
@@ -42,6 +43,9 @@ SWEEPS = (  # bench, column and figure, row of the limits file, panel title
     ("sweep_sparam", "s11_db", "s11", "S11"),
 )
 CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
+MODES = {"low": (0, 0), "medium": (1, 0), "high": (1, 1)}  # mode_medium, mode_high
+MODE_COLOURS = {"low": "tab:blue", "medium": "tab:orange", "high": "tab:red"}
+MODE_CORNERS = {"tt": "-", "ss_hot": "--"}  # line style; ss_hot holds the least NF margin
 
 # TRANSIENTS
 WAKE_BAND_DB = 0.5
@@ -60,6 +64,8 @@ OUTPUTS = {
     "frequency": ROOT / "doc/frequency_response.png",
     "wakeup": ROOT / "doc/wakeup_ss_cold.png",
     "two_tone": ROOT / "doc/two_tone_ss_cold.png",
+    "modes": ROOT / "doc/frequency_response_modes.png",
+    "mode_change": ROOT / "doc/mode_change_ss_cold.png",
 }
 
 
@@ -69,9 +75,11 @@ class PlotError(Exception):
 
 # RUNS
 
-def simulate(benches, corners, folder):
+def simulate(benches, corners, folder, at=()):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(JOBS), "--out", str(folder.relative_to(ROOT))]
+    for setting in at:
+        command += ["--at", setting]
     print(" ".join(command), flush=True)
     # The post scripts of wakeup and two_tone call python3, which must be the venv's for numpy.
     env = dict(os.environ, PATH=f"{ROOT / '.venv/bin'}{os.pathsep}{os.environ.get('PATH', '')}")
@@ -105,7 +113,15 @@ def simulate(benches, corners, folder):
 
 
 def run_folder(folder, bench, corner):
-    return folder / "spec" / bench / corner
+    found = sorted((folder / "spec" / bench).glob(f"{corner}*"))
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} run folders of {bench} at {corner} in {folder.relative_to(ROOT)}")
+    return found[0]
+
+
+def mode_settings(mode):
+    medium, high = MODES[mode]
+    return [f"mode_medium={medium}", f"mode_high={high}"]
 
 
 def figure(figures, bench, corner, name):
@@ -350,6 +366,94 @@ def two_tone_plot(folder, figures):
     save(fig, run_note(["two_tone"]), OUTPUTS["two_tone"])
 
 
+# MODES
+
+def modes_plot(folder):
+    benches = [bench for bench, *_ in SWEEPS]
+    corners = list(MODE_CORNERS)
+    runs = {mode: (folder / mode, simulate(benches, corners, folder / mode, mode_settings(mode)))
+            for mode in MODES}
+    rows = limits()
+
+    fig, axes = new_figure(9.0, len(SWEEPS))
+    for axis, (bench, column, row, title) in zip(axes, SWEEPS):
+        for mode, (mode_folder, figures) in runs.items():
+            for corner, style in MODE_CORNERS.items():
+                frequency, value = load_sweep(run_folder(mode_folder, bench, corner) / f"{bench}.dat", column)
+                printed = figure(figures, bench, corner, column)
+                if row == "s11":
+                    check = at_frequency(frequency, value, np.linspace(*BAND, 9)).max()
+                else:
+                    check = at_frequency(frequency, value, SPOT)
+                if abs(check - printed) > SPOT_TOLERANCE_DB:
+                    raise PlotError(f"{bench} {corner} {mode}: the curve reads {check:.3f} dB where the deck "
+                                    f"printed {printed:.3f} dB")
+                axis.semilogx(frequency, value, color=MODE_COLOURS[mode], linestyle=style, linewidth=1.3,
+                              label=f"{mode}, {corner}: {printed:.2f} dB")
+        spec = rows[row]
+        bound = spec.get("min", spec.get("max"))
+        axis.axvspan(*BAND, color="0.85", zorder=0)
+        axis.axhline(bound, color="black", linestyle=":", linewidth=1, label=f"low-mode limit, {bound:g} dB")
+        axis.set_title(f"{title}, three modes", fontsize=10, loc="left")
+        axis.set_ylabel("dB")
+        axis.grid(True, which="both", color="0.9", linewidth=0.6)
+        axis.legend(fontsize=7, loc="best", framealpha=0.9, ncol=2)
+
+    axes[-1].set_xlim(*SWEEP_SPAN)
+    axes[-1].xaxis.set_major_locator(FixedLocator([0.1e9, 0.2e9, 0.5e9, 1e9, 2.44e9, 5e9, 10e9]))
+    axes[-1].xaxis.set_major_formatter(FuncFormatter(gigahertz))
+    axes[-1].xaxis.set_minor_formatter(NullFormatter())
+    axes[-1].set_xlabel("Frequency (GHz), band 2.40 to 2.48 GHz shaded; tt solid, ss_hot dashed")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    save(fig, run_note(benches) + " Each mode by --at mode_medium, mode_high.", OUTPUTS["modes"])
+
+
+def mode_change_plot(folder):
+    figures = simulate(["mode_change"], [SLOW_CORNER], folder)
+    path = run_folder(folder, "mode_change", SLOW_CORNER) / "mode_change.dat"
+    waves = load_transient(path, mode_change.COLUMNS)
+    try:
+        measured = mode_change.measure(waves)
+        changes = mode_change.mode_changes(waves)
+    except MeasurementError as error:
+        raise PlotError(f"mode_change.dat: {error}") from None
+    for name, value in measured.items():
+        printed = figure(figures, "mode_change", SLOW_CORNER, name)
+        if abs(value - printed) > WAKE_TOLERANCE_US:
+            raise PlotError(f"mode_change.dat gives {value:.3f} us for {name}, the run printed {printed:.3f} us")
+
+    time = waves["time"]
+    start = changes[0][0]
+    try:
+        starts, amplitude, _ = wakeup_envelope.cycle_envelope(time, waves["v(rf_out)"], SPOT, start)
+    except MeasurementError as error:
+        raise PlotError(f"mode_change.dat: {error}") from None
+    project = {spec["name"]: spec for spec in tomllib.loads(PROJECT.read_text()).get("spec", [])}
+    limit_us = max(project[f"mode_change_{name}"]["max"] for name in mode_change.CHANGES)
+    fig, axis = new_figure(4.2)
+    axis.plot(starts * 1e6, amplitude * 1e3, color="tab:blue", linewidth=1.0, label="rf_out amplitude")
+    top = amplitude.max() * 1.3e3
+    for edge, stop, before, after in changes:
+        name = f"{before}_{after}"
+        settle = measured[f"mode_change_{name}_us"]
+        axis.axvline(edge * 1e6, color="0.4", linewidth=0.8)
+        axis.axvspan(edge * 1e6, (edge + settle * 1e-6) * 1e6, color="tab:orange", alpha=0.25)
+        axis.annotate(f"{before} to {after}", (edge * 1e6, top * 0.93), textcoords="offset points",
+                      xytext=(3, 0), fontsize=7.5)
+    axis.axvspan(0, 0, color="tab:orange", alpha=0.25, label="until within 0.5 dB of settled")
+    worst = max(measured.values())
+    axis.set_xlim(starts[0] * 1e6, starts[-1] * 1e6)
+    axis.set_ylim(0, top)
+    axis.set_xlabel("Time (us), mode pin edges marked")
+    axis.set_ylabel("Amplitude at 2.44 GHz (mV)")
+    axis.set_title(f"Mode changes at {SLOW_CORNER} with a -40 dBm tone: worst {worst:.3f} us against "
+                   f"{limit_us:g} us", fontsize=10, loc="left")
+    axis.grid(True, color="0.9", linewidth=0.6)
+    axis.legend(fontsize=8, loc="lower right", framealpha=0.9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(fig, run_note(["mode_change"]), OUTPUTS["mode_change"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots of doc/ from signoff sim runs.")
     parser.add_argument("--only", action="append", choices=list(OUTPUTS), help="make this plot alone (repeatable)")
@@ -362,6 +466,10 @@ def main(argv=None):
         OUT.mkdir(parents=True, exist_ok=True)
         if "frequency" in chosen:
             frequency_plot(OUT / "sweeps")
+        if "modes" in chosen:
+            modes_plot(OUT / "modes")
+        if "mode_change" in chosen:
+            mode_change_plot(OUT / "mode_change")
         transients = [name for name in ("wakeup", "two_tone") if name in chosen]
         if transients:
             folder = OUT / SLOW_CORNER

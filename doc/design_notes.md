@@ -402,6 +402,73 @@ When en falls, the header opens and vddr collapses, and the start-up node st and
 vp are driven to -0.14 and -0.12 V through the capacitance that couples them to vddr. Both
 recover within 100 ns of en rising, so the wake-up is not affected. No change was made.
 
+## Modes: M2 width segments cost the low mode too much
+
+The architecture's plan for the medium and high modes switched M2's width as well as its
+current. We tried it on a proxy of the drawn core (the extracted lna_core of 84cd9cb with the
+new devices added as schematic parts, the other blocks as drawn or schematic): a 112 um
+segment for the medium mode and a 224 um one for the high mode, each with its own Cc2 and Rb2
+from a switched copy of vb2, their drains on boost either directly or through one shared NMOS
+cascode with its gate at vdd. In the low mode, with every segment off, the gain at ss_cold fell
+from 13.86 to 13.15 dB, the worst S11 there from -12.37 to -10.65 dB and the NF at ss_hot rose
+from 7.03 to 7.53 dB. Taken apart, a 30 um cascode costs 0.9 dB of S11, the off segments' gates
+coupled to s1 through their Cc2 cost 0.5 dB of S11 and 0.3 dB of NF, and 336 um of off drains
+directly on boost take S11 to -8.4 dB. The boost node costs about 0.03 dB of S11 per fF at
+ss_cold. A clamp placed directly on a segment's gate injected its channel noise into s1
+through Cc2 (+0.9 dB of NF), so a clamp there must sit behind Rb. The modes therefore switch
+M2's current only (next note), and the high mode's NF row stays open.
+
+## Modes: current switching, three attempts on the high mode's NF
+
+The modes add drain-switched PMOS mirror units on vp into M2's replica (vb2), the tail line, the
+sink line and vbuf, and the high mode adds a second R2 branch. Each attempt below is the noise
+bench at ss_hot on the proxy, with the limit of 5.0 dB:
+
+1. M2 current about 2.7 times (ideal sources into vb2) with a bare 8 um PMOS from r2m to boost
+   as the second R2 branch: 5.26 dB, with the tail 6 uA up. The review (R-M2) showed that
+   this PMOS sits in saturation with 0.46 to 0.68 V across it and carries 0.65 to 1.79 mA over
+   the corners, so its current is set by the PMOS and not by M2, and its channel noise is
+   0.26 of F - 1.
+2. Real mirror units on vp (the reference current is 4.1 uA a unit at ss_cold and 8.9 uA at
+   ff_hot), and the branch as 150 ohm of rppd in series with a 6 um PMOS switch at r2m:
+   5.39 to 5.44 dB. More M2 current (16 units) pushes M2 towards triode at ss_hot and gives
+   nothing; more tail current raised the NF.
+3. M2's width switched (the note above): 5.61 dB in the high mode with the large switches
+   that the low mode cannot afford.
+
+M2 is about 1.0 of F - 1 at ss_hot in the high mode, against 1.82 for the whole budget of
+4.5 dB and 2.16 for 5.0 dB, and the terms that do not fall with gm2 (M1, RL, the follower) add
+about 1.1. The row stays listed with the best figure of the drawn design.
+
+## Modes: the intercept is set by d1 and the follower
+
+At -30 dBm a tone the high gain of the higher modes puts about 0.1 V a tone on d1 and 70 to
+90 mV on rf_out at ss_cold. The third-order products at d1 alone come to -27 to -31 dBc and
+the follower adds 2 to 8 dB. Three attempts for the medium mode (two-tone bench at ss_cold and
+ss_hot on the proxy, limit -16 dBm):
+
+1. M2 current only: -18.9 and -16.4 dBm.
+2. The sink current doubled, the tail 40% up and vbuf lifted by a unit into its divider:
+   -15.4 and -14.6 dBm, but M3 falls 95 mV into triode at ff_hot and the tail 11 mV at
+   ss_hot, because the tail current lowers d1 through RL.
+3. The tail only 10% up, the sink 1.7 times and M2 about twice its current, which holds the NF
+   row at ss_hot (5.71 dB against 6.0): -17.0 and -15.2 dBm.
+
+The high mode follows the same pattern (-17.0 and -15.0 dBm, then -15.5 and -14.6 dBm with
+the sink tripled, against -14 dBm). The gain at ss_cold is 17 to 19 dB in these modes against
+rows of 15 and 16.5 dB, and the intercept is output-limited, so a mode with less gain at the
+cold corner would reach the intercept rows; the NF rows at ss_hot need the gain that the cold
+corner then has in excess. Both rows stay listed.
+
+## Modes: the R2 branch turns off after M2's current
+
+On a change out of the high mode, the mirror units switch off at once and M2's current falls
+with the Rb2·Cc2 time constant (about 25 ns), while the R2 branch switch turns off when its gate
+line mhr has charged. mhr is driven by an inverter with a weak pull-up (0.5 um by 2 um) into
+0.5 pF, which holds the switch on for 60 to 100 ns. The first driver (4 um long) held it for
+198 ns at ss_cold, and in that time the branch lifted boost to about 1 V and kicked g1 by 0.1
+to 0.18 V (review R-M5).
+
 ## Open items
 
 - Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
