@@ -19,6 +19,10 @@ set r2_w 2.0
 set r2_l 3.9
 set rf_w 10.0
 set rf_l 1.3
+set r2h_w 2.0
+set r2h_l 1.09
+set srh_w 6.0
+set srh_nf 2
 set rc_w 0.5
 set rc_l 200.0
 set rb1_w 0.5
@@ -29,6 +33,7 @@ set cc1_w 26.0
 set cc1_l 26.0
 set cc2_w 36.0
 set cc2_l 36.0
+set ch_side 18.0
 set unit_side 26.0
 set cl_units 5
 set cf_units 7
@@ -120,7 +125,10 @@ set res_pad_y 0.24     ;# rppd body end to its contact centre
 set ring_gap 1.0       ;# between ring centre lines of neighbouring devices
 set plate_margin 0.6   ;# cap_cmim bottom plate beyond the MIM
 set top_inset 0.8      ;# cap_cmim top plate inside the bottom plate edge
+set ch_gap 2.0         ;# extra room under Cc1, which keeps XCH's plates off boost and g1
 set cf_gap 3.0         ;# Cc1 to the top-row Cf unit, which keeps the r2m plate off the boost plate
+set well_surround [dict get $rules sub_surround]
+set well_edge [expr {$strip_end + $well_surround}]
 
 set finger [snap [expr {$m1_w / $m1_nf}]]
 if {abs($m3_w / $m3_nf - $finger) > 0.01 || $m1_nf % 2} {
@@ -235,8 +243,22 @@ place xrlb rppd $rlb_left 0 w $rlb_w l $rlb_l bar 0
 # M2's even strips are its sources, tied to the ring on Metal1 without vias. The
 # generator's own ring comes within 0.22 um of the gates where there is no gate contact,
 # so M2 gets a ring drawn here.
+# Its odd strips (boost) are contacted only over a short stub at mid-finger, because
+# full-length drain Metal1 beside the vss strips put about 14 fF on boost. The stubs add
+# about 1 ohm of diffusion in series with the drain. The generator draws every strip as a
+# stub at its least coverage, and the vss strips get their full contacts back once M2 is
+# flattened.
+set contact_size [dict get $rules contact_size]
+set diff_surround [dict get $rules diff_surround]
 place xm2 sg13_lv_nmos [expr {$m2_left + $tap_x}] [expr {$m2_diff_bottom - $poly_ext}] \
-    w $m2_finger l $gate_l nf $m2_nf guard 0 topc 1 botc 0 conn_gates 1 viadrn 0
+    w $m2_finger l $gate_l nf $m2_nf guard 0 topc 1 botc 0 conn_gates 1 viadrn 0 viasrc 0 diffcov 20
+flatten -doinplace xm2
+for {set k 0} {$k <= $m2_nf} {incr k 2} {
+    set x [col2 $k]
+    rect ndiffc [expr {$x - $contact_size / 2.0}] [expr {$m2_diff_bottom + $diff_surround}] \
+        [expr {$x + $contact_size / 2.0}] [expr {$m2_diff_top - $diff_surround}]
+    rect m1 [expr {$x - 0.13}] [expr {$m2_diff_bottom + $diff_surround}] [expr {$x + 0.13}] [expr {$m2_diff_top - $diff_surround}]
+}
 box values ${m2_left}um 0um [expr {$m2_left + $ring2_w}]um ${ring2_h}um
 sg13g2::subconn_guard_draw
 place xr2 rppd $r2_left 0 w $r2_w l $r2_l bar 0
@@ -248,6 +270,39 @@ box values ${mc_left}um 0um [expr {$mc_left + $ring_mc_w}]um ${ring_mc_h}um
 sg13g2::subconn_guard_draw
 place xrla rppd $rla_left 0 w $rla_w l $rla_l bar 0
 place xrf rppd $rf_left 0 w $rf_w l $rf_l bar 0
+
+# HIGH-MODE R2
+# XR2H stands on R2, moved right until its ring clears the boost riser by 0.3 um, so that only
+# its lower head touches boost. XSRH sits right of it with its gate contacts at the bottom,
+# in an n-well of its own whose ring is tied to its sources. Its middle strip, the one drain
+# shared by both fingers, takes r2h, which keeps the junction behind XR2H small.
+set ring_half 0.15     ;# half the width of a guard ring
+set r2h_bottom [expr {$r2_l + 2 * $res_ring_y + $ring_gap}]
+set r2h_x [expr {$r2_x + 0.2 + 0.3 + $ring_half + $res_ring_x + $r2h_w / 2.0}]
+place xr2h rppd [expr {$r2h_x - $r2h_w / 2.0 - $res_ring_x}] $r2h_bottom w $r2h_w l $r2h_l bar 0
+set r2h_pad_low [expr {$r2h_bottom + $pad_low}]
+set r2h_pad_high [expr {$r2h_pad_low + $r2h_l + 2 * $res_pad_y}]
+
+set srh_finger [snap [expr {$srh_w / $srh_nf}]]
+set srh_lift 0.5   ;# keeps the ring's nSD 0.3 um off the gate ends (pSD.i)
+set ring_srh_w [expr {$srh_nf * $pitch + 2 * $strip_end + 2 * $tap_x}]
+set ring_srh_h [expr {$tap_y + $pad_ext + $srh_finger + $srh_lift}]
+set srh_left [expr {$r2h_x + $r2h_w / 2.0 + $res_ring_x + $ring_half + 0.8 + $well_edge}]   ;# well 0.8 um off XR2H's ring
+set srh_bottom [expr {$r2h_pad_high - 0.6 - $ring_srh_h}]   ;# ring top 0.6 um under the r2h strap
+set srh_diff_bottom [expr {$srh_bottom + $tap_y + $pad_ext}]
+set srh_source_x [expr {$srh_left + $tap_x + $strip_end}]
+set srh_drain_x [expr {$srh_source_x + $pitch}]
+place xsrh sg13_lv_pmos [expr {$srh_left + $tap_x - $well_surround}] [expr {$srh_diff_bottom - $pad_ext}] \
+    w $srh_finger l $gate_l nf $srh_nf guard 0 topc 0 botc 1 conn_gates 1 viadrn 0
+box values ${srh_left}um ${srh_bottom}um [expr {$srh_left + $ring_srh_w}]um [expr {$srh_bottom + $ring_srh_h}]um
+tech unlock *
+sg13g2::guard_ring_draw nsc nsd
+tech revert
+rect nwell [expr {$srh_left - $well_edge}] [expr {$srh_bottom - $well_edge}] \
+    [expr {$srh_left + $ring_srh_w + $well_edge}] [expr {$srh_bottom + $ring_srh_h + $well_edge}]
+set y_srh_tie [expr {$srh_diff_bottom + 0.4}]
+rect m1 $srh_left [expr {$y_srh_tie - 0.2}] $srh_source_x [expr {$y_srh_tie + 0.2}]
+rect m1 [expr {$srh_source_x + $srh_nf * $pitch}] [expr {$y_srh_tie - 0.2}] [expr {$srh_left + $ring_srh_w}] [expr {$y_srh_tie + 0.2}]
 
 # TOP ROW
 set row_top [expr {max($ring13_h, $ring2_h, $rlb_l + 2 * $res_ring_y, $r2_l + 2 * $res_ring_y)}]
@@ -290,7 +345,12 @@ place xcf_[expr {$cf_units - 1}] cap_cmim $cf_top_left $y_cap w $unit_side l $un
 set y_vcas -1.0
 set y_rlm -1.8
 set y_r2m -2.6
-set grid_top [expr {$y_r2m - 1.0}]
+# XCH sits under Cc1 between the boost stack and the r2m strap, and the MIM block moves down
+# to make room for it.
+set ch_size [expr {$ch_side + 2 * $plate_margin}]
+set ch_top [expr {$y_cap - $plate_margin - $ch_gap}]
+set ch_bottom [expr {$ch_top - $ch_size}]
+set grid_top [expr {min($y_r2m - 1.0, $ch_bottom - $plate_margin)}]
 
 # MIM BLOCK
 # Four units across from Cc2's left edge, under the row. XCC takes the corner under
@@ -358,6 +418,13 @@ set x_r2m [expr {($strap_low + $strap_high) / 2.0}]
 rect m5 [expr {$strap_low + 0.5}] [expr {$grid_top - 1.0}] [expr {$strap_low + 4.0}] [expr {$y_cap + 1.0}]
 rect m6 [expr {$x_r2m - 4.0}] [expr {$grid_top - $top_inset - 1.0}] [expr {$x_r2m + 4.0}] [expr {$y_cap + $top_inset + 1.0}]
 
+# XCH's bottom plate joins the vss strap beside it.
+set ch_right [expr {$strap_low + 0.5 - $plate_margin}]
+set ch_left [expr {$ch_right - $ch_size}]
+set ch_middle [expr {$ch_bottom + $ch_size / 2.0}]
+place xch cap_cmim $ch_left $ch_bottom w $ch_side l $ch_side
+rect m5 [expr {$ch_right - 1.0}] [expr {$ch_middle - 2.0}] [expr {$strap_low + 1.5}] [expr {$ch_middle + 2.0}]
+
 # CASCODE GATE
 # XPL sits above the supply line right under Rb1's head segment, where vb1 comes down, in an
 # n-well of its own whose ring is tied to its source.
@@ -375,14 +442,12 @@ set pl_diff_bottom [expr {$pl_bottom + $pl_diff_lift}]
 set pl_gate_y [expr {$pl_diff_bottom + $pl_w + [dict get $rules gate_to_polycont]}]
 set y_pl_gate [expr {$pl_bottom + $ring_pl_h + 0.5}]
 # Without a ring the PMOS drawing starts at its own well edge.
-set well_surround [dict get $rules sub_surround]
 place xpl sg13_lv_pmos [expr {$pl_left + $tap_x - $well_surround}] [expr {$pl_diff_bottom - $well_surround}] \
     w $pl_w l $pl_l nf 1 guard 0 topc 1 botc 0
 box values ${pl_left}um ${pl_bottom}um [expr {$pl_left + $ring_pl_w}]um [expr {$pl_bottom + $ring_pl_h}]um
 tech unlock *
 sg13g2::guard_ring_draw nsc nsd
 tech revert
-set well_edge [expr {$strip_end + $well_surround}]
 rect nwell [expr {$pl_left - $well_edge}] [expr {$pl_bottom - $well_edge}] \
     [expr {$pl_left + $ring_pl_w + $well_edge}] [expr {$pl_bottom + $ring_pl_h + $well_edge}]
 rect m1 $pl_left [expr {$pl_diff_bottom + 0.8}] $pl_source_x [expr {$pl_diff_bottom + 1.2}]
@@ -522,9 +587,12 @@ rect m2 [expr {$mc_gate_x - 0.14}] [expr {$mc_diff_top + 0.075}] [expr {$mc_gate
 # The boost stack rises into Cc1's top plate just inside the g1 tab, to keep boost short.
 set x_g1 [expr {$cc1_left + 2.0}]
 set x_boost [expr {$x_g1 + 3.0}]
-set y_b [expr {min($r2_pad_high, $m2_diff_top - 0.6)}]
+# The drain vias get no Metal1 pad of their own, which keeps the stubs narrow.
+set y_b [expr {$m2_diff_bottom + $m2_finger / 2.0}]
 for {set k 1} {$k < $m2_nf} {incr k 2} {
-    via via2 [col2 $k] $y_b
+    set x [col2 $k]
+    rect via1 [expr {$x - 0.1}] [expr {$y_b - 0.1}] [expr {$x + 0.1}] [expr {$y_b + 0.1}]
+    via via2 $x $y_b
 }
 hwire m3 $y_b [col2 1] $r2_x
 vwire m3 $r2_x $y_b $r2_pad_high
@@ -535,6 +603,31 @@ hwire m4 $y_boost $r2_x $x_boost
 via via4 $x_boost $y_boost
 via via5 $x_boost [expr {$y_boost + 0.6}]
 vwire m6 $x_boost [expr {$y_boost + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
+
+# R2H
+hwire m2 $r2h_pad_low $r2_x $r2h_x 0.37
+vwire m2 $srh_drain_x [expr {$srh_diff_bottom + $srh_finger - 0.3}] $r2h_pad_high
+hwire m2 $r2h_pad_high $r2h_x $srh_drain_x 0.37
+
+# R2M TO XSRH
+# r2m comes up from the channel between R2 and XMC onto XSRH's ring.
+set x_r2m_gap [expr {($row_right + $mc_left) / 2.0}]
+via via2 $x_r2m_gap $y_r2m
+vwire m2 $x_r2m_gap $y_r2m $y_srh_tie
+hwire m2 $y_srh_tie $x_r2m_gap $srh_left
+via via1 $srh_left $y_srh_tie
+
+# MHR
+# The gate strap leaves XSRH on the right and runs on Metal3 to XCH, clear of boost.
+set y_mhr [expr {$srh_diff_bottom - 0.22}]
+set x_mhr_out [expr {$srh_left + $ring_srh_w + 0.6}]
+set x_mhr_stack [expr {$ch_left - $plate_margin - 0.5}]
+hwire m2 $y_mhr $srh_source_x $x_mhr_out 0.29
+via via2 $x_mhr_out $y_mhr
+hwire m3 $y_mhr $x_mhr_out $x_mhr_stack
+stack $x_mhr_stack $y_mhr {via3 via4}
+via via5 $x_mhr_stack [expr {$y_mhr + 0.6}]
+hwire m6 [expr {$y_mhr + 0.6}] $x_mhr_stack [expr {$ch_left + $top_inset + 1.0}] 1.64
 
 # G1
 set m1_gate_x [col13 [expr {$m1_nf / 2.0}]]
@@ -604,6 +697,7 @@ proc res_hint {x bottom w l} {
 }
 res_hint $rlb_x 0 $rlb_w $rlb_l
 res_hint $r2_x 0 $r2_w $r2_l
+res_hint $r2h_x $r2h_bottom $r2h_w $r2h_l
 res_hint $rla_x 0 $rla_w $rla_l
 res_hint $rf_x 0 $rf_w $rf_l
 foreach x $rb2_x { res_hint $x $y_cap $rb2_w $rb2_seg }
@@ -620,6 +714,7 @@ net_label g2 metal3 [expr {($m2_gate_x + $x_g2) / 2.0}] $y_g2
 net_label boost metal4 [expr {($r2_x + $x_boost) / 2.0}] $y_boost
 net_label vcas metal3 [expr {($m3_gate_x + $rlb_x) / 2.0}] $y_vcas
 net_label rlm metal3 [expr {($rlb_x + $r2_x) / 2.0}] $y_rlm
+net_label r2h metal2 [expr {($r2h_x + $srh_drain_x) / 2.0}] $r2h_pad_high
 net_label r2m metal3 [expr {($rf_x + $x_r2m) / 2.0}] $y_r2m
 net_label nmc metal3 [expr {($rf_x + $pl_source_x) / 2.0}] $y_nmc
 
@@ -629,8 +724,9 @@ port_label d1 2 metal3 $rlb_x $y_d1
 port_label vb1 3 metal2 [lindex $rb1_x 0] $rb1_start
 port_label vb2 4 metal2 [lindex $rb2_x 0] $rb2_start
 port_label vtail 5 metal2 $mc_gate_x [expr {$mc_diff_top + 0.22}]
-port_label vdd 6 metal3 $rla_x $y_vdd
-port_label vss 7 metal1 [expr {$row_right / 2.0}] 0
+port_label mhr 6 metal3 [expr {($x_mhr_out + $x_mhr_stack) / 2.0}] $y_mhr
+port_label vdd 7 metal3 $rla_x $y_vdd
+port_label vss 8 metal1 [expr {$row_right / 2.0}] 0
 
 select top cell
 property MASKHINTS_EXTBLOCK $hints
