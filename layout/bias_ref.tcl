@@ -1,10 +1,17 @@
 # MIRROR RATIOS
-# Keep these equal to .param n_boost, n_tail and n_sink in cells/bias_ref.spice, and the
-# resistor lengths below equal to the schematic's, or LVS fails on the sizes.
+# Keep these equal to the .param lines of cells/bias_ref.spice, and the resistor lengths
+# below equal to the schematic's, or LVS fails on the sizes.
 set wunit 8.0
 set n_boost 5.7
 set n_tail 3.3
 set n_sink 1.8
+set n_boost_medium 10
+set n_tail_medium 0.35
+set n_sink_medium 1.2
+set n_buf_medium 1.8
+set n_boost_high 6
+set n_sink_high 0.9
+set n_buf_high 2.7
 
 # A script error must not leave an older GDS behind for make to find.
 file delete -force build/layout/bias_ref.gds
@@ -120,7 +127,7 @@ proc port_label {name index layer x y} {
 }
 
 # FLOORPLAN
-set east 65.6                           ;# port edge
+set east 114.2                          ;# port edge
 set track(vss) 30.2                     ;# channel above the resistors
 set track(nr) 30.8
 set track(vddr) 31.4
@@ -494,6 +501,84 @@ hwire m3 $track(ndf) $last(xbotf) 59.5
 vwire m3 $source $low $track(vss)
 hwire m3 $track(vbuf) $last(xtopf) $east
 
+# MODE UNITS
+# The units continue the mirror row east of XPS on its gate strap and source line, and each
+# group's switch sits under it. Metal4 drops take the group's drains to the switch, and the
+# switch's drains to the line that it feeds.
+set mode_units [list \
+    xpbm $n_boost_medium 8 xsbm 4 2 vb2 mmb \
+    xpbh $n_boost_high 8 xsbh 4 2 vb2 mhb \
+    xptm $n_tail_medium 2 xstm 2 1 vtail mmb \
+    xpsm $n_sink_medium 2 xssm 2 1 vsink mmb \
+    xpsh $n_sink_high 2 xssh 2 1 vsink mhb \
+    xpfm $n_buf_medium 2 xsfm 2 1 vbuf mmb \
+    xpfh $n_buf_high 2 xsfh 2 1 vbuf mhb]
+
+set ysw 60.6                            ;# diffusion bottom of the switches
+set line(vb2) $level(vb2)
+set line(vtail) $level(vtail)
+set line(vsink) $level(vsink)
+set line(vbuf) $track(vbuf)
+set line(mmb) 58.5
+set line(mhb) 57.9
+
+set left [expr {$x_ps + 2.35 + 0.8}]
+set first_switch {}
+set w_mode 0.0
+foreach {name count nf switch w_switch nf_switch net mode} $mode_units {
+    set w [expr {round($count * $wunit / $nf * 100) / 100.0}]
+    set w_mode [expr {max($w_mode, $w)}]
+    set x [expr {$left + (1.94 + $nf * 1.38) / 2.0}]
+    mos $name sg13_lv_pmos $x [expr {$yp + $w / 2}] $w 1 $nf guard 1
+    set last_column [column $x 1 $nf $nf]
+    set left [expr {$left + 1.94 + $nf * 1.38 + 0.8}]
+
+    for {set k 0} {$k <= $nf} {incr k 2} { via via2 [column $x 1 $nf $k] $source_y }
+
+    # Fingers too short for drain_y take their drains just above the gate strap, under the source line.
+    set tap [expr {$w < 2.5 ? $yp + 0.29 : $drain_y}]
+    for {set k 1} {$k < $nf} {incr k 2} { via via2 [column $x 1 $nf $k] $tap }
+    set drop [column $x 1 $nf [expr {$nf > 2 ? $nf / 2 + 1 : 1}]]
+    hwire m3 $tap [expr {min([column $x 1 $nf 1], $drop - 0.3)}] [expr {max([column $x 1 $nf [expr {$nf - 1}]], $drop + 0.3)}] 0.29
+    via via3 $drop $tap
+
+    # Switch, source column under the drop
+    set x_switch [expr {$nf_switch == 1 ? $drop + 0.255 : $drop}]
+    mos $switch sg13_lv_pmos $x_switch [expr {$ysw + $w_switch / 2.0}] $w_switch 0.13 $nf_switch guard 1
+    if {$first_switch eq ""} { set first_switch [expr {$x_switch - 0.97 - 0.255 * $nf_switch}] }
+    set y_in [expr {$ysw + $w_switch - 0.5}]
+    vwire m4 $drop $tap $y_in
+    stack $drop $y_in {via2 via3}
+
+    set y_out [expr {$ysw + 0.5}]
+    set drains [expr {$nf_switch == 1 ? {1} : {0 2}}]
+    foreach k $drains { via via2 [column $x_switch 0.13 $nf_switch $k] $y_out }
+    set x_out [expr {[column $x_switch 0.13 $nf_switch [lindex $drains end]] + 0.7}]
+    hwire m3 $y_out [column $x_switch 0.13 $nf_switch [lindex $drains 0]] $x_out
+    via via3 $x_out $y_out
+    vwire m4 $x_out $y_out $line($net)
+    via via3 $x_out $line($net)
+
+    set gate [expr {$ysw - 0.22}]
+    if {$nf_switch == 1} {
+        gate_pad $x_switch $gate
+        gate_pad $x_switch [expr {$ysw + $w_switch + 0.22}]
+    } else {
+        gate_strap $x_switch $gate 0.13 $nf_switch
+    }
+    vwire m2 $x_switch $gate $line($mode) 0.29
+    via via2 $x_switch $line($mode)
+    if {![info exists mode_start($mode)]} { set mode_start($mode) $x_switch }
+}
+
+hwire m2 $gate_y [column $x_ps 1 2 2] $last_column 0.29
+hwire m3 $source_y [column $x_ps 1 2 2] $last_column
+foreach mode {mmb mhb} { hwire m3 $line($mode) $mode_start($mode) $east }
+
+set mode_right [expr {$last_column + 0.97}]
+rect nwell [expr {$x_ps + 2.35}] [expr {$yp - 1.05}] $mode_right [expr {$yp + $w_mode + 1.05}]
+rect nwell $first_switch [expr {$ysw - 1.05}] $mode_right [expr {$yp - 1.05}]
+
 # PORTS
 port_label vddr 1 metal3 1.2 $track(vddr)
 port_label vb1 2 metal3 [expr {$east - 0.1}] 1.5
@@ -501,7 +586,9 @@ port_label vb2 3 metal3 [expr {$east - 0.1}] $level(vb2)
 port_label vtail 4 metal3 [expr {$east - 0.1}] $level(vtail)
 port_label vbuf 5 metal3 [expr {$east - 0.1}] $track(vbuf)
 port_label vsink 6 metal3 [expr {$east - 0.1}] $level(vsink)
-port_label vss 7 metal3 2.0 $track(vss)
+port_label mmb 7 metal3 [expr {$east - 0.1}] $line(mmb)
+port_label mhb 8 metal3 [expr {$east - 0.1}] $line(mhb)
+port_label vss 9 metal3 2.0 $track(vss)
 
 # EXTBLOCK
 # Magic writes no EXTBlock (111/0) for rppd, so mask hints cover the rppd groups on either side
