@@ -17,11 +17,11 @@ vmh mode_high_n 0 {vdd*(1-mode_high)}
 xdrive_high mode_high_n mode_high vdd 0 en_driver
 
 * PORT
-* The tone starts after the ramp. The step is capped at 4 ns over the ramp and the
+* The tone starts after the ramp. The step is capped at 10 ns over the ramp and the
 * truncation-error control refines it once the tone is on, which keeps a run short.
 * Gear integration at these steps damps the tone by 1.4 dB, so trapezoidal integration
 * with a tight truncation tolerance is used. It reads within 0.1 dB of the ac bench at tt.
-vsrc src 0 sin(0 6.325m 2.44e9 100.1u)
+vsrc src 0 sin(0 6.325m 2.44e9 100.15u)
 rsrc src port 50
 cblock port rf_in 10p
 
@@ -32,9 +32,9 @@ cload rf_out 0 150f
 .control
 set num_threads=1
 save v(rf_out) v(rf_in)
-tran 10p 100.6u 100.25u 4n
+tran 10p 100.45u 100.25u 10n
 
-* FUNDAMENTAL OVER 732 WHOLE CYCLES
+* FUNDAMENTAL OVER 366 WHOLE CYCLES
 linearize v(rf_out) v(rf_in)
 let t = time
 let keep = (t ge 100.3u)

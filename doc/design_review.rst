@@ -533,3 +533,111 @@ Held in the same review (schematic): wake-up at ss_cold (vcas dips 2 mV, 0.323 u
 ff_hot (a 45 mV dip 73 ns after the edge, back within 5 mV by 0.2 us, 0.159 us); power-down at
 ff_hot (vcas 2.6 mV under vdd, 0.615 uA); the slow supply ramp (15.7 dB at ss_cold); supply
 rejection of 35.6 to 40.1 dB; S11 of -16.9 dB at ss_cold and mu_min of 1.10 or more.
+
+Review of the modes
+-------------------
+
+The medium and high modes answer P3 and P4 of the plan's review. The first topology
+(current-only switching through drain-switched mirror units, with a bare PMOS as the high
+mode's R2 branch, sized on a proxy with ideal current sources) was reviewed before anything
+was drawn, by a reviewer who had no part in it, with the specification, the plan and the
+checkout. It ran the proxy of the drawn core with real mirror groups on vp in place of the
+ideal sources: ac, noise and sparam at the four corners in every pin code, two_tone at both
+slow corners, a noise breakdown at ss_hot, a mode-change bench of its own at ss_cold and
+ff_hot, a sweep from 0.1 to 6 GHz and the power-down operating point. Cases R-M1 to R-M11 come
+from it, and P3 and P4 are entered with the cases that cover them. The fix column gives what
+the drawn design does (lna_core, lna_tail and bias_ref extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P3
+     - The high mode's 4.5 dB NF at every corner is out of reach as a bias setting; a 3.7 to
+       4.5 times wider M2 reaches it at 4.7 to 5.4 mA but adds about +15 mS at s1.
+     - serious
+     - Rows of 6.0 dB (medium) and 5.0 dB (high) with 4.5 dB as a stretch row. M2's width
+       is not switched: on a proxy of the drawn core, off segments cost the low mode 0.7 dB
+       of gain and 1.7 dB of S11 at ss_cold (design notes). The high mode misses 5.0 dB at
+       ss_hot and is listed with three attempts.
+     - The nf_medium, nf_high and nf_high_stretch rows; signoff/pending.
+   * - P4
+     - The sensitivity targets contradicted the gain and NF rows.
+     - serious
+     - Rows of -90 dBm (medium) and -91.5 dBm (high) from the model's available gain, with
+       the follower's sink raised 1.7 and 2.2 times in the two modes for its output
+       resistance.
+     - The sensitivity_medium and sensitivity_high rows (model bench in each mode).
+   * - R-M1
+     - With real mirror groups the high NF at ss_hot is 5.39 dB and the medium NF 5.96 dB,
+       because M2 loses gm/Id at its fixed width, as P3 found.
+     - serious
+     - Medium: M2's group raised to 10 units, which gives 5.71 dB at ss_hot on the drawn
+       core. High: open and listed, with the width-switching cost recorded.
+     - nf_medium and nf_high; signoff/pending.
+   * - R-M2
+     - The bare 8 um PMOS from r2m to boost sat in saturation (0.46 to 0.68 V across it),
+       carried 0.65 to 1.79 mA over the corners and gave 0.26 of F - 1.
+     - serious
+     - The high mode's R2 branch is 150 ohm of rppd in series with a 6 um PMOS switch at r2m,
+       so a poly resistor sets half of it and the switch's junction sits behind the poly.
+     - gain_high, nf_high and s11_high; M2's margin in the headroom bench.
+   * - R-M3
+     - Ideal sources hid the reference's spread: a unit carries 4.1 uA at ss_cold and 8.9 uA
+       at ff_hot.
+     - serious
+     - Unit counts set with real units at the binding corners (ss_hot for NF, ss_cold for
+       the intercept); every mode row runs on the drawn bias_ref.
+     - Every mode row.
+   * - R-M4
+     - The intercept rows miss by 0.3 to 3.2 dB; d1 alone gives -27.8 and -29.1 dBc at
+       ss_cold and the follower adds 3.4 to 4.8 dB.
+     - serious
+     - Partly fixed and listed. The sink is raised in the medium mode too and vbuf lifted by
+       mirror units into its divider so that the sink keeps its headroom; a larger tail
+       gives the intercept but puts M3 into triode at ff_hot (design notes).
+     - iip3_medium and iip3_high (model), make iip3 in each mode; signoff/pending.
+   * - R-M5
+     - The R2 branch's turn-off delay (198 ns at ss_cold) let boost overshoot to 0.87 to
+       1.05 V and kick g1.
+     - minor
+     - The driver's weak pull-up is now 2 um long, so the branch opens after 60 to 100 ns,
+       2 to 4 times Rb2·Cc2.
+     - The four mode_change rows at ss_cold.
+   * - R-M6
+     - Opening a drain switch moves vp by 25 to 39 mV for about 150 ns.
+     - minor
+     - Measured on the drawn netlists through the mode changes, which settle in time.
+     - The mode_change rows.
+   * - R-M7
+     - 2 um drain switches drop 0.19 to 0.27 V at ss in the high mode.
+     - minor
+     - The two M2 group switches are 8 um, the others 2 um for their few uA.
+     - gain_high and nf_high at ss_cold and ss_hot.
+   * - R-M8
+     - M2 tracks its replica poorly at the higher densities, with boost at 0.36 to 0.43 V.
+     - minor
+     - M2's saturation margin is printed by the headroom bench in every run.
+     - The headroom bench's m2_margin_mv figure.
+   * - R-M9
+     - The low mode's S11 cost relied on removing 10 fF from boost.
+     - minor
+     - Done on the drawn core: M2's drain strips are contacted over a short stub, which
+       takes boost from 24.3 to 11.0 fF to vss, and the low mode gains 0.37 dB at ss_cold.
+     - The locked gain, s11 and nf rows.
+   * - R-M10
+     - The sensitivity rows were not reported.
+     - minor
+     - The model runs in each mode.
+     - sensitivity_medium and sensitivity_high.
+   * - R-M11
+     - The code (0, 1), the response from 0.1 to 6 GHz and power-down need only datasheet
+       entries; the gain at 100 MHz stands 4 to 8 dB over the in-band gain.
+     - minor
+     - Stated in the datasheet.
+     - idd_pd_medium and idd_pd_high; the datasheet's mode section.

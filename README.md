@@ -40,6 +40,8 @@ The follower buffer and the enable path are still schematics.
 | rf_in | input | RF input, 50 ohm, at 0.20 to 0.37 V DC, so a DC block is placed off chip |
 | rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.62 V DC |
 | en | input | Enable at vdd levels. High is active, low is power-down. |
+| mode_medium | input | High selects at least the medium-performance mode, at vdd levels |
+| mode_high | input | High, with mode_medium high, selects the high-performance mode |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Ground and substrate |
 

@@ -469,6 +469,17 @@ line mhr has charged. mhr is driven by an inverter with a weak pull-up (0.5 um b
 198 ns at ss_cold, and in that time the branch lifted boost to about 1 V and kicked g1 by 0.1
 to 0.18 V (review R-M5).
 
+## Modes: the boost route paid for the R2 branch
+
+The off R2 branch puts its switch's junction behind 150 ohm on boost, which costs the low mode
+about 0.17 dB of S11 at ss_cold on the old route. The redrawn core contacts each of M2's drain
+strips over a 1.2 um stub at mid-finger instead of along its length, because most of boost's
+capacitance was the drain Metal1 running beside the vss source strips. Boost went from 24.3 to
+11.0 fF to vss (extracted), and the low mode gained: on the drawn core with the reference as
+schematic, 14.23 dB of gain and -13.03 dB of S11 at ss_cold and 6.94 dB of NF at ss_hot,
+against 13.86 dB, -12.37 dB and 7.03 dB before the modes. The stubs add about 1 ohm in series
+with M2's drain, which a capacitance-only extraction does not show.
+
 ## Open items
 
 - Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
@@ -497,3 +508,7 @@ to 0.18 V (review R-M5).
   the startup row catches is startup_release_open, a start-up that never turns off.
 - Wake-up is set by the core's own coupling rather than the bias lines, and is 0.34 us at
   ss_cold against the 1 us limit.
+- Modes. The high mode's NF misses 5.0 dB at ss_hot, and both modes' intercepts miss at
+  ss_cold (notes above, signoff/pending). In the medium and high modes M3 keeps only about
+  1 mV over Vdsat at ff_hot and the tail about 16 mV at ss_hot, because the tail is 10% up and
+  RL drops more; the headroom row holds the low mode only.
