@@ -15,6 +15,13 @@ cascode takes the extra headroom. RL, R2, the cascode gate and the follower's dr
 vdd through RC filters, which hold the supply rejection referred to the pin at 30 dB or more at
 2.44 GHz (psrr row).
 
+Two pins, mode_medium and mode_high, select a medium- and a high-performance mode by bias
+alone, for the receiver that picks its mode during the synchronization preamble. The modes add
+drain-switched mirror units of the reference into M2's replica, the tail and the follower's
+sink, and the high mode switches a second branch across R2, so the supply current rises to
+2.79 and 3.65 mA at tt (idd_active_medium and idd_active_high rows of the run below). Both pins
+low is the low mode, which the locked rows hold.
+
 The core (lna_core), the tail (lna_tail) and the reference (bias_ref) are drawn by Magic
 scripts from the kit's device generators, and every row runs on their extracted netlists.
 The follower buffer and the enable path are still schematics.
@@ -55,15 +62,15 @@ on commit 6935f9e, extracted).
 
 | Cell | Contents | Current at tt (design split) |
 |---|---|---|
-| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter, Cc1 with Rb1, Cc2 with Rb2 | M2 0.76 mA, cascode gate line 0.1 uA |
+| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter and the high mode's second branch, Cc1 with Rb1, Cc2 with Rb2 | M2 0.76 mA, cascode gate line 0.1 uA |
 | lna_tail | NMOS sink of M1's current | 0.44 mA |
 | out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.49 mA |
-| bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors and replicas | 0.1 mA |
-| en_ctrl | inverters, PMOS header of bias_ref, NMOS clamps of the bias lines | leakage |
+| bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors, the modes' drain-switched units and replicas | 0.1 mA |
+| en_ctrl | inverters of en and of the two mode pins, PMOS header of bias_ref, NMOS clamps of the bias lines | leakage |
 
 The split between blocks comes from an operating-point deck on the schematic, which is not
-kept as a bench, and from the iddr row of bias_ref's own configuration. Only the total is a
-row.
+kept as a bench, and from the iddr row of bias_ref's own configuration, all in the low mode.
+Only the total is a row, in each mode.
 
 ## Results
 
