@@ -35,6 +35,6 @@ def from_environment(environ):
 
 
 def battery_gain(power):
-    """Battery life against an LNA that stays in the high mode, by equation (1) in section 3 of
+    """Battery life against an LNA that stays in the high mode, by equation (1) in section 3.4 of
     the same paper: P_high / (0.76 P_low + 0.23 P_medium + 0.01 P_high)."""
     return power["high"] / sum(USAGE[name] * power[name] for name in MODES)

@@ -176,7 +176,7 @@ The bench runs in the mode that signoff sets on mode_medium and mode_high, and i
 when a row sets neither. It also prints the supply power of each mode at the corner and the
 battery-life gain over an LNA held in the high mode, weighted by the usage of the FD-SOI
 paper's channel-aware receiver (76% low, 23% medium and 1% high, "An Ultra-Low Power 28 nm
-FD-SOI Low Noise Amplifier Based on Channel Aware Receiver System Analysis", section 3).
+FD-SOI Low Noise Amplifier Based on Channel Aware Receiver System Analysis", section 3.4).
 
 ## Running
 

@@ -190,7 +190,63 @@ Run: the whole make check on a clean clone of commit 4c8d298, 2026-12-24, .ci/ru
 | sensitivity | high | ≤ -91.5 | dBm | model | -93.28 | -92.88 | -92.04 | -93.16 |
 <!-- end of mode rows -->
 
-MODE_FIGURES_PLACEHOLDER
+The medium mode meets every row of its own and the high mode every row but two. The high
+mode's NF at ss_hot (5.40 dB against 5.0 dB) and both modes' intercepts at ss_cold (-17.0 and
+-16.8 dBm against -16 and -14 dBm) stay on the pending list with their attempts (design
+notes). The modes trade intercept for gain: the medium mode's gain is 2.0 to 2.7 dB over its
+row at the slow corners, and the products at d1 and the follower grow with it, so the
+intercepts of the higher modes come out at the low mode's level rather than above it.
+
+Two-tone intercepts of the transistors, from the model bench in each mode (dBm, -30 dBm a
+tone, the run of the table above):
+
+| Mode | ss_cold, model | ss_cold, two tones | ss_hot, model | ss_hot, two tones |
+|---|---|---|---|---|
+| low | -17.17 | -17.16 | -15.33 | -15.26 |
+| medium | -17.02 | -17.23 | -15.18 | -15.36 |
+| high | -16.79 | -17.19 | -15.37 | -15.43 |
+
+The intercept record (`make iip3`) holds the two-tone bench at three levels in each mode.
+
+![Gain, NF and S11 against frequency in the three modes at tt and ss_hot](frequency_response_modes.png)
+
+FOM_PLACEHOLDER
+
+The gain at 100 MHz stands 4 to 8 dB over the in-band gain in every mode, and higher in the
+higher modes, so out-of-band blockers below the band see more gain than the channel.
+
+### Mode changes
+
+![Output envelope through five mode changes at ss_cold](mode_change_ss_cold.png)
+
+The mode_change bench wakes the circuit into the high mode at ss_cold and steps it through
+high to low, low to medium, medium to high, high to low and low to high, 0.6 us a mode, with a
+-40 dBm tone at 2.44 GHz. From each pin edge the output amplitude stays within 0.5 dB of its
+settled value after 0.05 us (low to medium), 0.003 us (medium to high), 0.30 us (high to low,
+the worse of the two) and 0.05 us (low to high), against 0.5 us. The change out of the high
+mode is the slowest, because the R2 branch opens only 60 to 100 ns after the pin edge, once
+M2's current has fallen, and Cc1 and Cc2 then settle through Rb1 and Rb2. Wake-up from the en
+edge straight into the high mode takes 0.20 us (wakeup bench with both pins high). Both come
+from the run of the table above.
+
+### The code (0, 1)
+
+mode_high high with mode_medium low is not a mode. It adds the high mode's units and the R2
+branch without the medium mode's units, and at tt gives 17.68 dB of gain, 5.15 dB of NF, a
+worst in-band S11 of -27.5 dB, mu of 1.16 and 2.65 mA (ac, noise, sparam and idd benches, one
+signoff sim run at tt on commit 73cc863, extracted).
+
+### Battery life
+
+Equation (1) of "An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Channel Aware
+Receiver System Analysis" (section 3.4), with the usage split of its Table 2 (76% low, 23%
+medium and 1% high), gives the battery-life gain of the three modes against an LNA that stays
+in the high mode: P_high / (0.76 P_low + 0.23 P_medium + 0.01 P_high). With 2.13, 3.35 and
+4.38 mW at tt the model prints 1.80 (1.79 at ss_cold and 1.75 at ss_hot; model bench, the run
+of the table above). The paper's own receiver powers of Table 2 (2.2, 5.8 and 10 mW) give 3.2
+by the same equation, and the paper states a factor of 5 for its three-mode receiver
+(section 3.4) and 6.7 with its measured LNA (section 5.2, Table 6). The gain here is smaller
+because the high mode draws only twice the low mode's power.
 
 ## Frequency response
 
