@@ -113,7 +113,12 @@ def simulate(benches, corners, folder, at=()):
 
 
 def run_folder(folder, bench, corner):
-    found = sorted((folder / "spec" / bench).glob(f"{corner}*"))
+    # A run with --at has the settings in its folder name; other rows of the bench may add
+    # their own, so the plain corner comes first.
+    plain = folder / "spec" / bench / corner
+    if plain.is_dir():
+        return plain
+    found = sorted((folder / "spec" / bench).glob(f"{corner}_*"))
     if len(found) != 1:
         raise PlotError(f"{len(found)} run folders of {bench} at {corner} in {folder.relative_to(ROOT)}")
     return found[0]
@@ -405,7 +410,7 @@ def modes_plot(folder):
     axes[-1].xaxis.set_minor_formatter(NullFormatter())
     axes[-1].set_xlabel("Frequency (GHz), band 2.40 to 2.48 GHz shaded; tt solid, ss_hot dashed")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    save(fig, run_note(benches) + " Each mode by --at mode_medium, mode_high.", OUTPUTS["modes"])
+    save(fig, run_note(benches), OUTPUTS["modes"])
 
 
 def mode_change_plot(folder):
