@@ -29,7 +29,7 @@ OUT = ROOT / "build/plots"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SLOW_CORNER = "ss_cold"
 JOBS = 3
-RESULT = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+RESULT = re.compile(r"^(\w+) (\w+)((?: [^:]*)?): (.*)$")
 
 # FREQUENCY SWEEPS
 BAND = (2.40e9, 2.48e9)
@@ -90,8 +90,11 @@ def simulate(benches, corners, folder, at=()):
         match = RESULT.match(line)
         if not match or match.group(1) not in benches or match.group(2) not in corners:
             continue
+        # Other rows of a bench add runs with their own settings, which a plain run leaves out.
+        if not at and match.group(3).strip():
+            continue
         values = {}
-        for item in match.group(3).split(", "):
+        for item in match.group(4).split(", "):
             name, _, value = item.partition("=")
             try:
                 values[name] = float(value)
