@@ -577,8 +577,9 @@ the drawn design does (lna_core, lna_tail and bias_ref extracted).
      - With real mirror groups the high NF at ss_hot is 5.39 dB and the medium NF 5.96 dB,
        because M2 loses gm/Id at its fixed width, as P3 found.
      - serious
-     - Medium: M2's group raised to 10 units, which gives 5.71 dB at ss_hot on the drawn
-       core. High: open and listed, with the width-switching cost recorded.
+     - Medium: M2's group raised to 10 units, which gives 5.66 dB at ss_hot (clean-clone run
+       of 4c8d298). High: 5.40 dB there, open and listed, with the width-switching cost
+       recorded.
      - nf_medium and nf_high; signoff/pending.
    * - R-M2
      - The bare 8 um PMOS from r2m to boost sat in saturation (0.46 to 0.68 V across it),
@@ -628,7 +629,9 @@ the drawn design does (lna_core, lna_tail and bias_ref extracted).
      - The low mode's S11 cost relied on removing 10 fF from boost.
      - minor
      - Done on the drawn core: M2's drain strips are contacted over a short stub, which
-       takes boost from 24.3 to 11.0 fF to vss, and the low mode gains 0.37 dB at ss_cold.
+       takes boost from 24.3 to 11.0 fF to vss. The low mode gains 0.24 dB of gain and
+       0.43 dB of S11 at ss_cold and loses 0.06 dB of NF at ss_hot (clean-clone run of
+       4c8d298 against that of 40d883f).
      - The locked gain, s11 and nf rows.
    * - R-M10
      - The sensitivity rows were not reported.

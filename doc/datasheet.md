@@ -5,7 +5,8 @@ from sg13_lv devices alone and with no inductor. It is a common-gate stage whose
 in antiphase by a common-source gm-boost, so the input resistance is 1/(gm1(1+A)) and the
 channel noise of the common-gate device falls by 1+A. A constant-gm reference with a static
 start-up biases it, an enable pin powers it down, and an NMOS source follower drives the mixer
-input (150 fF). It draws 1.78 mA from 1.2 V at the typical corner.
+input (150 fF). It draws 1.78 mA from 1.2 V at the typical corner in its low mode, and two
+pins select a medium and a high mode of 2.79 and 3.65 mA for more gain and a lower NF.
 
 ## Ports
 
@@ -210,7 +211,17 @@ The intercept record (`make iip3`) holds the two-tone bench at three levels in e
 
 ![Gain, NF and S11 against frequency in the three modes at tt and ss_hot](frequency_response_modes.png)
 
-FOM_PLACEHOLDER
+The figure of merit of equation (2) of the same paper (section "Figure of merit" below) in each
+mode at tt, with the bandwidth from 100 MHz to the 3 dB point of the sweep above:
+
+| Mode | Gv (dB) | F (dB) | Pdc (mW) | 3 dB point (GHz) | FoM |
+|---|---|---|---|---|---|
+| low | 16.26 | 5.85 | 2.13 | 1.45 | 3.2 |
+| medium | 19.23 | 4.69 | 3.35 | 1.73 | 7.2 |
+| high | 20.03 | 4.47 | 4.38 | 1.78 | 6.6 |
+
+Gv, F and Pdc (1.2 V times the idd_active rows) come from the run of the table above, and the
+3 dB points from the sweep of `make plots` on commit 5927a64.
 
 The gain at 100 MHz stands 4 to 8 dB over the in-band gain in every mode, and higher in the
 higher modes, so out-of-band blockers below the band see more gain than the channel.
@@ -250,21 +261,20 @@ because the high mode draws only twice the low mode's power.
 
 ## Frequency response
 
-The curves below come from `make plots` (tools/plots.py) on commit 6935f9e, which runs sweep
+The curves below come from `make plots` (tools/plots.py) on commit 73cc863, which runs sweep
 copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
-benches at ss_cold, all through `signoff sim` with the drawn blocks extracted.
+benches at ss_cold, all through `signoff sim` with the drawn blocks extracted, in the low mode.
 
 ![Gain, NF and S11 against frequency at the four corners](frequency_response.png)
 
-The gain is 21.2 to 22.4 dB at 100 MHz and has fallen by 3 dB at 1.41 GHz at tt (1.21 GHz at
+The gain is 21.2 to 22.4 dB at 100 MHz and has fallen by 3 dB at 1.45 GHz at tt (1.25 GHz at
 ss_cold), so the band sits on the slope of the boost-node and d1 poles. From 500 MHz to
-2.44 GHz it loses 5.5 dB at tt and 6.6 dB at ss_cold. RL's filter raised the low-frequency
-gain by about 0.6 dB, because its MIM carries no signal there, which moved the 3 dB point down
-from 1.82 GHz without lowering the band. The gain keeps 1.9 dB of margin over the 12 dB row at
-2.40 to 2.48 GHz at the slow corners. The noise figure is lowest at 1.0 to 1.5 GHz and stands
-0.2 to 0.6 dB above that minimum in the band. The S11 notch sits at 1.5 GHz at tt, near 1 GHz
-at the slow corners and at 2.3 GHz at ff_hot (frequency sweep of records/plots.toml,
-`make plots`, transistors).
+2.44 GHz it loses 5.3 dB at tt and 6.4 dB at ss_cold. The gain keeps 1.9 dB of margin over
+the 12 dB row at 2.40 to 2.48 GHz at the slow corners. The noise figure is lowest at 1.0 to
+1.5 GHz and stands 0.2 to 0.7 dB above that minimum in the band. The S11 notch sits at
+1.55 GHz at tt, near 1.1 GHz at the slow corners and at 2.45 GHz at ff_hot (frequency sweep of
+records/plots.toml, `make plots`, transistors). The medium and high modes are plotted in the
+mode section above.
 
 ## Supply rejection
 
@@ -295,14 +305,16 @@ from the same bench in the crossings record (both extracted core, tail and refer
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
 
-From the enable edge the output settles within 0.5 dB at 0.34 us at ss_cold (wakeup bench,
-transistors).
+From the enable edge the output settles within 0.5 dB at 0.36 us at ss_cold in the low mode and
+0.20 us in the high mode (wakeup bench, transistors, the run of the results table).
 
 ![Two-tone output spectrum at ss_cold](two_tone_ss_cold.png)
 
-With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 26.0 dB below the
-tones at ss_cold, which gives IIP3 = -17.0 dBm (two_tone bench, transistors). The intercept
-record gives -16.9 and -16.5 dBm at -36 and -24 dBm a tone.
+With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 25.7 dB below the
+tones at ss_cold in the low mode, which gives IIP3 = -17.2 dBm (two_tone bench, transistors,
+`make plots` on commit 5927a64). The intercept record (`make iip3` on commit fda523b) gives
+-17.0 and -16.6 dBm at -36 and -24 dBm a tone, and the medium and high modes at the same three
+levels.
 
 ## Model
 
@@ -327,31 +339,56 @@ and 2.44 GHz, its noise currents and its DC sweeps. It runs the two-tone transie
 transistors beside the model. A pytest case runs the model's own equations in ngspice as
 controlled sources and holds the Volterra intercept to the transient's within 0.1 dB.
 
-Figures marked model bench come from the model bench's run at the four corners by `make sweep`
-on commit 3d1d947, which also wrote the model sweep record (doc/model_sweep.md).
+The model bench runs in the mode of its row, with the blocks' parameters taken in that mode,
+and the tables below come from its runs in the clean-clone run of 4c8d298 (extracted core,
+tail and reference), in each mode at the four corners.
 
-| Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
+| Model bench, low mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gain, model (dB) | 16.05 | 13.87 | 13.86 | 17.15 |
-| Gain, transistors (dB) | 16.05 | 13.86 | 13.86 | 17.14 |
-| IIP3, model (dBm) | -14.78 | -17.04 | -15.21 | -13.17 |
-| IIP3, transistors, two tones (dBm) | -14.80 | -17.02 | -15.13 | -13.21 |
-| NF, model (dB) | 5.99 | 5.95 | 7.13 | 6.08 |
-| Worst S11 in band, model (dB) | -19.2 | -12.3 | -12.9 | -30.4 |
-| A at M1's gate | 2.46 | 2.21 | 2.22 | 2.63 |
-| Rin, model (ohm) | 60.2 | 80.4 | 78.6 | 50.1 |
-| Rin by 1/(gm1(1+\|A\|)) (ohm) | 55.6 | 73.1 | 71.3 | 46.0 |
+| Gain, model (dB) | 16.27 | 14.11 | 14.09 | 17.34 |
+| Gain, transistors (dB) | 16.26 | 14.10 | 14.08 | 17.33 |
+| NF, model (dB) | 5.95 | 5.90 | 7.07 | 6.05 |
+| Worst S11 in band, model (dB) | -20.2 | -12.7 | -13.3 | -32.1 |
+| IIP3, model (dBm) | -14.88 | -17.17 | -15.33 | -13.24 |
+| IIP3, transistors, two tones (dBm) | -14.90 | -17.16 | -15.26 | -13.29 |
 | Re(Zout) (ohm) | 175 | 202 | 200 | 155 |
-| Available gain (dB) | 6.3 | 4.8 | 4.7 | 7.0 |
-| Sensitivity, available gain (dBm) | -90.5 | -89.5 | -89.1 | -90.9 |
-| Sensitivity, voltage gain convention (dBm) | -94.2 | -93.8 | -92.9 | -94.3 |
+| Available gain (dB) | 6.5 | 4.9 | 4.9 | 7.1 |
+| Sensitivity, available gain (dBm) | -90.6 | -89.6 | -89.2 | -91.0 |
 
-The model's gain agrees with the transistors' to 0.01 dB at every corner, and its intercept
-to 0.08 dB at every corner. Its worst
-in-band S11 lies within 0.2 dB of the sparam bench's at tt and the slow corners. Its NF reads
-0.10 to 0.11 dB over the noise bench's. The model takes the reference's noise at its five
-lines as uncorrelated, and the difference was not traced further. The ideal 1/(gm1(1+|A|)) reads 6 to 7% under the model's Rin, which is
-finding 4 of the design review: gmb1, gds1 and the cascode node raise it.
+| Model bench, medium mode | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gain, model (dB) | 19.24 | 17.76 | 17.06 | 19.44 |
+| Gain, transistors (dB) | 19.23 | 17.75 | 17.05 | 19.43 |
+| NF, model (dB) | 4.80 | 4.54 | 5.76 | 5.10 |
+| Worst S11 in band, model (dB) | -23.9 | -23.1 | -22.6 | -18.8 |
+| IIP3, model (dBm) | -14.34 | -17.02 | -15.18 | -13.06 |
+| IIP3, transistors, two tones (dBm) | -14.62 | -17.23 | -15.36 | -13.19 |
+| Re(Zout) (ohm) | 128 | 151 | 147 | 113 |
+| Available gain (dB) | 9.1 | 8.1 | 7.6 | 9.2 |
+| Sensitivity, available gain (dBm) | -92.7 | -92.2 | -91.4 | -92.6 |
+
+| Model bench, high mode | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gain, model (dB) | 20.05 | 18.74 | 17.84 | 20.13 |
+| Gain, transistors (dB) | 20.03 | 18.73 | 17.82 | 20.11 |
+| NF, model (dB) | 4.57 | 4.29 | 5.49 | 4.88 |
+| Worst S11 in band, model (dB) | -19.7 | -40.1 | -29.4 | -16.2 |
+| IIP3, model (dBm) | -13.88 | -16.79 | -15.37 | -12.56 |
+| IIP3, transistors, two tones (dBm) | -14.45 | -17.19 | -15.43 | -13.03 |
+| Re(Zout) (ohm) | 110 | 130 | 124 | 96 |
+| Available gain (dB) | 10.0 | 9.1 | 8.5 | 10.1 |
+| Sensitivity, available gain (dBm) | -93.3 | -92.9 | -92.0 | -93.2 |
+
+The model's gain agrees with the transistors' to 0.02 dB in every mode and corner. Its
+intercept agrees to 0.08 dB in the low mode and reads 0.1 to 0.3 dB high in the medium mode
+and 0.06 to 0.57 dB high in the high mode. At ss_cold the transistors' intercept at -30 dBm a tone
+lies 0.28 to 0.36 dB under that at -36 dBm in the higher modes (intercept record), so part of
+the gap is the level of the two-tone run rather than the model; the rest was not traced. The high mode's
+R2 branch sits near the edge of saturation, so the model carries it with R2 as one conductance
+and a transconductance from r2m. Its NF reads about 0.1 dB over the noise bench's, because it
+takes the reference's noise at its bias lines as uncorrelated. The ideal 1/(gm1(1+|A|)) reads
+6 to 7% under the model's Rin, which is finding 4 of the design review: gmb1, gds1 and the
+cascode node raise it (model bench on 3d1d947).
 
 The judged sensitivity refers a 15 dB NF next stage to the input through the available gain
 G_A = |Av_emf|²·Rs/Re(Zout), with Av_emf the open-circuit output over the source's EMF, and
@@ -397,15 +434,14 @@ bench).
 The figure of merit of "An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Channel
 Aware Receiver System Analysis" (its equation (2)) is
 FoM = 20·log10(Gv·BW / (Pdc·(F - 1))), with Gv linear, BW in GHz, Pdc in mW and F the noise
-factor. At tt, with Gv = 16.05 dB (6.35), F = 5.88 dB (3.88), Pdc = 1.2 V · 1.779 mA = 2.13 mW
-and BW = 1.31 GHz, it is 2.6 (5.4 before the supply filters). The bandwidth is taken from
-100 MHz, where the sweep starts and the gain is still flat, to the 3 dB point at 1.41 GHz
-(frequency sweep of 6935f9e, transistors). The figure fell because RL's filter lifts the
-low-frequency gain and so moves the 3 dB point down, while the gain in the band fell by
-0.3 dB. The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to 6 GHz, NF
-7.3 dB, 0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares. The
-design draws 7.1 times that design's power from its 1.2 V supply, follower included, and its
-3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
+factor. In the low mode at tt, with Gv = 16.26 dB (6.50), F = 5.85 dB (3.84), Pdc = 1.2 V ·
+1.779 mA = 2.13 mW and BW = 1.35 GHz, it is 3.2, and 7.2 and 6.6 in the medium and high modes
+(mode section above). The bandwidth is taken from 100 MHz, where the sweep starts and the gain
+is still flat, to the 3 dB point at 1.45 GHz (frequency sweep of `make plots` on commit
+73cc863, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
+6 GHz, NF 7.3 dB, 0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares.
+The low mode draws 7.1 times that design's power from its 1.2 V supply, follower included, and
+its 3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
 
 ## Layout
 
@@ -416,10 +452,12 @@ design draws 7.1 times that design's power from its 1.2 V supply, follower inclu
 | bias_ref | ![bias_ref](bias_ref_layout.png) |
 
 The pictures are drawn from the GDS that make check builds (`make layout-png`).
-lna_core covers 15,600 um², against about 3,950 um² before the supply filters. Thirteen of its
+lna_core covers 16,040 um², against about 3,950 um² before the supply filters. Thirteen of its
 MIM units (13 pF) are filter and cascode-gate capacitors, laid out as a block under the device
-row, and the 100 kohm cascode-gate feed runs in eight segments beside it (lna_core.area_um2 of
-the block's own signoff run).
+row, the 100 kohm cascode-gate feed runs in eight segments beside it, and the high mode's R2
+branch sits beside R2 with its switch in its own well. bias_ref covers 9,060 um², of which the
+modes' mirror units and switches take about 3,860 um² east of the mirror row, and lna_tail
+115 um² (area_um2 of each block's own signoff run in the clean-clone run of 4c8d298).
 
 ## Mismatch and crossings
 
@@ -448,10 +486,17 @@ Every item of signoff/pending, with its reason:
   ss with bcs passives at 85 C. M1 and the tail share at most vdd - Vgs3 - Vdsat1 - Vdsat of the
   tail at ss and 85 C, because vcas cannot sit above vdd, and at ff, 1.08 V and 85 C the three
   margins add up to 124 mV. Four attempts on the new topology are in the design notes.
-- idd_high_supply_mismatch: at tt and 1.32 V the nominal current is 1.93 mA, and 2 of the 20
-  samples of the row (27 of 200 in the mismatch record) pass 2 mA. M2's current rises 10% from
+- idd_high_supply_mismatch: at tt and 1.32 V the nominal current is 1.93 mA, and 7 of the 20
+  samples of the row pass 2 mA (2 of 20 before the mode units, 27 of 200 in the mismatch record
+  of 6935f9e). M2's current rises 10% from
   1.2 to 1.32 V and the reference's 4.6%, and three attempts each moved the rise by 8 to
   12 uA of 160 uA.
+- nf_high: 5.40 dB at ss_hot against 5.0 dB. The high mode raises M2's current at its fixed
+  width, and switching the width costs the low mode more than its margins allow (design
+  notes, three attempts).
+- iip3_medium and iip3_high: -17.0 and -16.8 dBm at ss_cold against -16 and -14 dBm (model).
+  The products at d1 and in the follower grow with the modes' gain (design notes, three
+  attempts each).
 - The start-up injector left open (startup_injector_open and its wake-up twin) is a listed
   miss. The K = 8 loop starts from leakage at every corner and sample, so neither the startup
   nor the wake-up row catches it. The design was not weakened to catch it.

@@ -452,7 +452,8 @@ ss_hot on the proxy, limit -16 dBm):
    -15.4 and -14.6 dBm, but M3 falls 95 mV into triode at ff_hot and the tail 11 mV at
    ss_hot, because the tail current lowers d1 through RL.
 3. The tail only 10% up, the sink 1.7 times and M2 about twice its current, which holds the NF
-   row at ss_hot (5.71 dB against 6.0): -17.0 and -15.2 dBm.
+   row at ss_hot (5.66 dB against 6.0 on the drawn design): -17.0 and -15.2 dBm (model, the
+   clean-clone run of 4c8d298).
 
 The high mode follows the same pattern (-17.0 and -15.0 dBm, then -15.5 and -14.6 dBm with
 the sink tripled, against -14 dBm). The gain at ss_cold is 17 to 19 dB in these modes against
@@ -475,9 +476,9 @@ The off R2 branch puts its switch's junction behind 150 ohm on boost, which cost
 about 0.17 dB of S11 at ss_cold on the old route. The redrawn core contacts each of M2's drain
 strips over a 1.2 um stub at mid-finger instead of along its length, because most of boost's
 capacitance was the drain Metal1 running beside the vss source strips. Boost went from 24.3 to
-11.0 fF to vss (extracted), and the low mode gained: on the drawn core with the reference as
-schematic, 14.23 dB of gain and -13.03 dB of S11 at ss_cold and 6.94 dB of NF at ss_hot,
-against 13.86 dB, -12.37 dB and 7.03 dB before the modes. The stubs add about 1 ohm in series
+11.0 fF to vss (extracted), and the low mode gained: 14.10 dB of gain and -12.80 dB of S11 at
+ss_cold and 6.97 dB of NF at ss_hot in the clean-clone run of 4c8d298 (all three drawn blocks
+extracted), against 13.86 dB, -12.37 dB and 7.03 dB before the modes. The stubs add about 1 ohm in series
 with M2's drain, which a capacitance-only extraction does not show.
 
 ## Open items
