@@ -59,6 +59,17 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A PMOS's own n-well inside its n+ guard ring
+proc well_ring {left bottom width height} {
+    global well_edge
+    box values ${left}um ${bottom}um [expr {$left + $width}]um [expr {$bottom + $height}]um
+    tech unlock *
+    sg13g2::guard_ring_draw nsc nsd
+    tech revert
+    rect nwell [expr {$left - $well_edge}] [expr {$bottom - $well_edge}] \
+        [expr {$left + $width + $well_edge}] [expr {$bottom + $height + $well_edge}]
+}
+
 proc hwire {layer y x1 x2 {width 0.3}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
@@ -294,12 +305,7 @@ set srh_source_x [expr {$srh_left + $tap_x + $strip_end}]
 set srh_drain_x [expr {$srh_source_x + $pitch}]
 place xsrh sg13_lv_pmos [expr {$srh_left + $tap_x - $well_surround}] [expr {$srh_diff_bottom - $pad_ext}] \
     w $srh_finger l $gate_l nf $srh_nf guard 0 topc 0 botc 1 conn_gates 1 viadrn 0
-box values ${srh_left}um ${srh_bottom}um [expr {$srh_left + $ring_srh_w}]um [expr {$srh_bottom + $ring_srh_h}]um
-tech unlock *
-sg13g2::guard_ring_draw nsc nsd
-tech revert
-rect nwell [expr {$srh_left - $well_edge}] [expr {$srh_bottom - $well_edge}] \
-    [expr {$srh_left + $ring_srh_w + $well_edge}] [expr {$srh_bottom + $ring_srh_h + $well_edge}]
+well_ring $srh_left $srh_bottom $ring_srh_w $ring_srh_h
 set y_srh_tie [expr {$srh_diff_bottom + 0.4}]
 rect m1 $srh_left [expr {$y_srh_tie - 0.2}] $srh_source_x [expr {$y_srh_tie + 0.2}]
 rect m1 [expr {$srh_source_x + $srh_nf * $pitch}] [expr {$y_srh_tie - 0.2}] [expr {$srh_left + $ring_srh_w}] [expr {$y_srh_tie + 0.2}]
@@ -444,12 +450,7 @@ set y_pl_gate [expr {$pl_bottom + $ring_pl_h + 0.5}]
 # Without a ring the PMOS drawing starts at its own well edge.
 place xpl sg13_lv_pmos [expr {$pl_left + $tap_x - $well_surround}] [expr {$pl_diff_bottom - $well_surround}] \
     w $pl_w l $pl_l nf 1 guard 0 topc 1 botc 0
-box values ${pl_left}um ${pl_bottom}um [expr {$pl_left + $ring_pl_w}]um [expr {$pl_bottom + $ring_pl_h}]um
-tech unlock *
-sg13g2::guard_ring_draw nsc nsd
-tech revert
-rect nwell [expr {$pl_left - $well_edge}] [expr {$pl_bottom - $well_edge}] \
-    [expr {$pl_left + $ring_pl_w + $well_edge}] [expr {$pl_bottom + $ring_pl_h + $well_edge}]
+well_ring $pl_left $pl_bottom $ring_pl_w $ring_pl_h
 rect m1 $pl_left [expr {$pl_diff_bottom + 0.8}] $pl_source_x [expr {$pl_diff_bottom + 1.2}]
 
 # XRC runs in two rows right of the MIM block, the upper one left to right and the lower

@@ -229,6 +229,14 @@ def gigahertz(value, _):
     return f"{value / 1e9:g}"
 
 
+def frequency_axis(axis, legend):
+    axis.set_xlim(*SWEEP_SPAN)
+    axis.xaxis.set_major_locator(FixedLocator([0.1e9, 0.2e9, 0.5e9, 1e9, 2.44e9, 5e9, 10e9]))
+    axis.xaxis.set_major_formatter(FuncFormatter(gigahertz))
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlabel(f"Frequency (GHz), band 2.40 to 2.48 GHz shaded{legend}")
+
+
 def frequency_plot(folder):
     benches = [bench for bench, *_ in SWEEPS]
     figures = simulate(benches, CORNERS, folder)
@@ -264,11 +272,7 @@ def frequency_plot(folder):
         axis.grid(True, which="both", color="0.9", linewidth=0.6)
         axis.legend(fontsize=7.5, loc="best", framealpha=0.9)
 
-    axes[-1].set_xlim(*SWEEP_SPAN)
-    axes[-1].xaxis.set_major_locator(FixedLocator([0.1e9, 0.2e9, 0.5e9, 1e9, 2.44e9, 5e9, 10e9]))
-    axes[-1].xaxis.set_major_formatter(FuncFormatter(gigahertz))
-    axes[-1].xaxis.set_minor_formatter(NullFormatter())
-    axes[-1].set_xlabel("Frequency (GHz), band 2.40 to 2.48 GHz shaded")
+    frequency_axis(axes[-1], "")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     save(fig, note, OUTPUTS["frequency"])
 
@@ -407,11 +411,7 @@ def modes_plot(folder):
         axis.grid(True, which="both", color="0.9", linewidth=0.6)
         axis.legend(fontsize=7, loc="best", framealpha=0.9, ncol=2)
 
-    axes[-1].set_xlim(*SWEEP_SPAN)
-    axes[-1].xaxis.set_major_locator(FixedLocator([0.1e9, 0.2e9, 0.5e9, 1e9, 2.44e9, 5e9, 10e9]))
-    axes[-1].xaxis.set_major_formatter(FuncFormatter(gigahertz))
-    axes[-1].xaxis.set_minor_formatter(NullFormatter())
-    axes[-1].set_xlabel("Frequency (GHz), band 2.40 to 2.48 GHz shaded; tt solid, ss_hot dashed")
+    frequency_axis(axes[-1], "; tt solid, ss_hot dashed")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     save(fig, run_note(benches), OUTPUTS["modes"])
 
