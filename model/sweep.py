@@ -28,7 +28,9 @@ COMPARED = (("Gain, model (dB)", "gain_db", ".2f"), ("Gain, transistors (dB)", "
 def simulate(out, mode, schematic, jobs):
     """One signoff run of the model bench at the four corners in a mode; its figures and parameters."""
     medium, high = modes.MODES[mode]
-    pins = [argument for name, level in (("mode_medium", medium), ("mode_high", high)) if level
+    # Both pins are set in every mode, even at 0, because signoff otherwise adds the runs that
+    # other rows of the model bench ask for in their own modes.
+    pins = [argument for name, level in (("mode_medium", medium), ("mode_high", high))
             for argument in ("--at", f"{name}={level}")]
     command = ["signoff", "sim", "signoff/coldwake.toml", "model", "--corner", ",".join(CORNERS),
                "--samples", "0", "-j", str(jobs), *pins, "--out", str(out)] + ["--schematic"] * schematic
