@@ -387,8 +387,8 @@ the gap is the level of the two-tone run rather than the model; the rest was not
 R2 branch sits near the edge of saturation, so the model carries it with R2 as one conductance
 and a transconductance from r2m. Its NF reads about 0.1 dB over the noise bench's, because it
 takes the reference's noise at its bias lines as uncorrelated. The ideal 1/(gm1(1+|A|)) reads
-6 to 7% under the model's Rin, which is finding 4 of the design review: gmb1, gds1 and the
-cascode node raise it (model bench on 3d1d947).
+5 to 9% under the model's Rin, which is finding 4 of the design review: gmb1, gds1 and the
+cascode node raise it (model sweep record of 22cba99: 58.9 ohm against 54.6 ohm at tt).
 
 The judged sensitivity refers a 15 dB NF next stage to the input through the available gain
 G_A = |Av_emf|²·Rs/Re(Zout), with Av_emf the open-circuit output over the source's EMF, and
@@ -399,7 +399,8 @@ through the pin voltage gain squared. That reads 3.4 to 4.3 dB more optimistic h
 ![Sensitivity against the next stage's NF](sensitivity.png)
 
 The sensitivity keeps the standard's -85 dBm up to a next stage of about 20 dB NF at the
-slow corners and 21.5 dB at tt (model sweep record).
+slow corners in the low mode, and the medium and high modes hold their -90 and -91.5 dBm rows
+up to about 17 and 15.7 dB at ss_hot (model sweep record of 22cba99, in each mode).
 
 ## From FD-SOI to SG13G2
 
