@@ -140,7 +140,7 @@ sink line and vbuf, and mode_high, with mode_medium high, adds more into M2's re
 line and vbuf and switches a second R2 branch (150 ohm in series with a 6 um PMOS) across R2.
 Each pin drives its own inverters in en_ctrl, and each group of units has its drains led
 through one PMOS switch to its line, so vp, which holds the gates, never moves with a mode.
-M2 keeps its width in every mode (design notes). In power-down every pin code draws the
+M2 keeps its width in every mode (design notes). In power-down each mode draws the
 power-down current of the row, because the clamps hold every bias line.
 
 | Added in the mode | Units of Iref | Line |
@@ -191,10 +191,10 @@ Run: the whole make check on a clean clone of commit 4c8d298, 2026-12-24, .ci/ru
 | sensitivity | high | ≤ -91.5 | dBm | model | -93.28 | -92.88 | -92.04 | -93.16 |
 <!-- end of mode rows -->
 
-The medium mode meets every row of its own and the high mode every row but two. The high
-mode's NF at ss_hot (5.40 dB against 5.0 dB) and both modes' intercepts at ss_cold (-17.0 and
--16.8 dBm against -16 and -14 dBm) stay on the pending list with their attempts (design
-notes). The modes trade intercept for gain: the medium mode's gain is 2.0 to 2.7 dB over its
+The medium mode meets every row of its own but the intercept, and the high mode every row
+but the intercept and the NF at ss_hot. The high mode's NF there (5.40 dB against 5.0 dB) and
+both modes' intercepts at ss_cold (-17.0 and -16.8 dBm against -16 and -14 dBm) stay on the
+pending list with their attempts (design notes). The modes trade intercept for gain: the medium mode's gain is 2.0 to 2.7 dB over its
 row at the slow corners, and the products at d1 and the follower grow with it, so the
 intercepts of the higher modes come out at the low mode's level rather than above it.
 
