@@ -510,6 +510,8 @@ with M2's drain, which a capacitance-only extraction does not show.
 - Wake-up is set by the core's own coupling rather than the bias lines, and is 0.34 us at
   ss_cold against the 1 us limit.
 - Modes. The high mode's NF misses 5.0 dB at ss_hot, and both modes' intercepts miss at
-  ss_cold (notes above, signoff/pending). In the medium and high modes M3 keeps only about
-  1 mV over Vdsat at ff_hot and the tail about 16 mV at ss_hot, because the tail is 10% up and
-  RL drops more; the headroom row holds the low mode only.
+  ss_cold (notes above, signoff/pending). In the medium and high modes M3 keeps only 8 to
+  11 mV over Vdsat at ff_hot and the tail 17 to 19 mV at ss_hot, because the tail is 10% up and
+  RL drops more, and in the high mode the sink keeps 4 mV at ss_hot (headroom bench with the
+  mode pins set, signoff sim on commit 4d42e88, extracted). M2 keeps 138 mV or more. The
+  headroom row holds the low mode only.
