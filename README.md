@@ -45,7 +45,7 @@ The follower buffer and the enable path are still schematics.
 | Port | Direction | Description |
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, at 0.20 to 0.37 V DC, so a DC block is placed off chip |
-| rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.62 V DC |
+| rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.65 V DC |
 | en | input | Enable at vdd levels. High is active, low is power-down. |
 | mode_medium | input | High selects at least the medium-performance mode, at vdd levels |
 | mode_high | input | High, with mode_medium high, selects the high-performance mode |
@@ -53,7 +53,8 @@ The follower buffer and the enable path are still schematics.
 | vss | ground | Ground and substrate |
 
 The DC levels are the s1_dc and rf_out_dc figures of the ac bench over the four corners and the
-crossings (crossings record, extracted). Every port figure is taken through an ideal 10 pF DC
+crossings in the low mode (crossings record, extracted) and over the four corners in the two
+higher modes (clean-clone run of a41d42c). Every port figure is taken through an ideal 10 pF DC
 block at rf_in. With 1 nF instead, NF reads 0.07 dB lower at tt and ss_cold, while S11 reads
 2.5 dB higher at tt (-16.9 dB) and 0.5 dB higher at ss_cold (-11.9 dB), because the 10 pF
 block's reactance helps the match. The NF figures are therefore the conservative ones and the

@@ -13,7 +13,7 @@ pins select a medium and a high mode of 2.79 and 3.65 mA for more gain and a low
 | Port | Direction | Description |
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, at 0.20 to 0.37 V DC, so a DC block is placed off chip |
-| rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.62 V DC |
+| rf_out | output | Follower output into the mixer input (150 fF), at 0.34 to 0.65 V DC |
 | en | input | Enable at vdd levels. High is active, low is power-down. |
 | mode_medium | input | High selects at least the medium-performance mode, at vdd levels |
 | mode_high | input | High, with mode_medium high, selects the high-performance mode |

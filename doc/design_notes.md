@@ -499,7 +499,7 @@ with M2's drain, which a capacitance-only extraction does not show.
   row and over the 6.5 dB stretch row.
 - Low-frequency supply ripple reaches rf_out nearly whole (-2.6 dB at 1 MHz), through the vbuf
   divider from vddr. The filters act above about 100 MHz.
-- rf_out sits at 0.34 to 0.62 V DC over the corners and crossings (crossings record of 6935f9e).
+- rf_out sits at 0.34 to 0.62 V DC over the corners and crossings in the low mode (crossings record of 6935f9e), and at up to 0.65 V at ff_hot in the medium mode (ac bench, clean-clone run of a41d42c).
 - The start-up injector is not needed at the corners run. With its drain open, the startup
   bench still reaches full gain at every corner and mismatch sample, and the wake-up time at
   ss_cold only grows from 0.32 to 0.39 us (wakeup bench, extracted, before the supply filters).
