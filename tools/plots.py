@@ -16,11 +16,14 @@ from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import mode_change  # noqa: E402
 import two_tone  # noqa: E402
 import wakeup_envelope  # noqa: E402
 from waveform_file import MeasurementError, hermite, load_waveforms  # noqa: E402
+
+from model.modes import MODES  # noqa: E402
 
 CONFIG = "records/plots.toml"
 LIMITS = ROOT / "signoff/coldwake.limits.toml"
@@ -43,7 +46,6 @@ SWEEPS = (  # bench, column and figure, row of the limits file, panel title
     ("sweep_sparam", "s11_db", "s11", "S11"),
 )
 CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
-MODES = {"low": (0, 0), "medium": (1, 0), "high": (1, 1)}  # mode_medium, mode_high
 MODE_COLOURS = {"low": "tab:blue", "medium": "tab:orange", "high": "tab:red"}
 MODE_CORNERS = {"tt": "-", "ss_hot": "--"}  # line style; ss_hot holds the least NF margin
 
@@ -90,9 +92,6 @@ def simulate(benches, corners, folder, at=()):
         match = RESULT.match(line)
         if not match or match.group(1) not in benches or match.group(2) not in corners:
             continue
-        # Other rows of a bench add runs with their own settings, which a plain run leaves out.
-        if not at and match.group(3).strip():
-            continue
         values = {}
         for item in match.group(4).split(", "):
             name, _, value = item.partition("=")
@@ -116,8 +115,7 @@ def simulate(benches, corners, folder, at=()):
 
 
 def run_folder(folder, bench, corner):
-    # A run with --at has the settings in its folder name; other rows of the bench may add
-    # their own, so the plain corner comes first.
+    # A run with --at has the settings in its folder name.
     plain = folder / "spec" / bench / corner
     if plain.is_dir():
         return plain
@@ -239,7 +237,7 @@ def frequency_axis(axis, legend):
 
 def frequency_plot(folder):
     benches = [bench for bench, *_ in SWEEPS]
-    figures = simulate(benches, CORNERS, folder)
+    figures = simulate(benches, CORNERS, folder, mode_settings("low"))
     rows = limits()
     note = run_note(benches)
 
@@ -481,7 +479,7 @@ def main(argv=None):
         transients = [name for name in ("wakeup", "two_tone") if name in chosen]
         if transients:
             folder = OUT / SLOW_CORNER
-            figures = simulate(transients, [SLOW_CORNER], folder)
+            figures = simulate(transients, [SLOW_CORNER], folder, mode_settings("low"))
             if "wakeup" in transients:
                 wakeup_plot(folder, figures)
             if "two_tone" in transients:

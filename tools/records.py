@@ -11,13 +11,18 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.modes import MODES  # noqa: E402
+
 LIMITS = ROOT / "signoff/coldwake.limits.toml"
 PROJECT = ROOT / "signoff/coldwake.toml"
 CROSSINGS = "records/crossings.toml"
 MISMATCH = "records/mismatch.toml"
 LOCK_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
+RESULT = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 MARGIN_MIN_MV = 50.0  # saturation margin asked of M1, M3, the tail and the sink
+MODE_BENCHES = ("ac", "noise", "sparam")  # the mode rows run at the crossings
 
 
 class RecordError(Exception):
@@ -38,6 +43,30 @@ def rows():
             found.append({"name": spec["name"], "bench": bench, "figure": figure, "min": spec.get("min"),
                           "max": spec.get("max"), "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False)})
     return found
+
+
+def mode_rows():
+    """Nominal rows of the ac, noise and sparam benches held in a mode by the pins alone."""
+    found = []
+    for path in (LIMITS, PROJECT):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            at = spec.get("at", {})
+            if "samples" in spec or bench not in MODE_BENCHES or not at or set(at) - {"mode_medium", "mode_high"}:
+                continue
+            mode = next((name for name, pins in MODES.items()
+                         if pins == (at.get("mode_medium", 0), at.get("mode_high", 0))), None)
+            if mode is None:
+                raise RecordError(f"row {spec['name']} sets the pins to no mode")
+            found.append({"name": spec["name"], "bench": bench, "figure": figure, "min": spec.get("min"),
+                          "max": spec.get("max"), "unit": spec.get("unit", ""),
+                          "stretch": spec.get("stretch", False), "mode": mode})
+    return found
+
+
+def pins(mode):
+    medium, high = MODES[mode]
+    return ["--at", f"mode_medium={medium}", "--at", f"mode_high={high}"]
 
 
 def bound(row):
@@ -82,9 +111,12 @@ def simulate(config, benches, corners, out, extra=()):
 def netlist_note():
     config = tomllib.loads(PROJECT.read_text())
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    schematic = [cell["name"] for cell in config.get("cell", []) if not cell.get("layout")]
     if not drawn:
         return "schematic for every block, with estimated wire loads"
-    return f"extracted (capacitance) for {', '.join(drawn)}, schematic for the other blocks"
+    if not schematic:
+        return f"extracted (capacitance) for every block ({', '.join(drawn)})"
+    return f"extracted (capacitance) for {', '.join(drawn)}, schematic for {', '.join(schematic)}"
 
 
 RECORDS = ("doc/crossings_record.md", "doc/mc_record.md", "doc/iip3_record.md")
@@ -122,21 +154,29 @@ def crossings(output):
     cold = [name for name in corners if "cold" in name]
     plain = ["ac", "noise", "sparam", "psrr", "idd", "wakeup", "startup"]
     out = ROOT / "build/records/crossings"
-    figures, _ = simulate(CROSSINGS, plain, corners, out / "plain", ["--samples", "0"])
-    tone, _ = simulate(CROSSINGS, ["two_tone"], cold, out / "two_tone", ["--samples", "0"])
+    # Every run sets both pins, or signoff would add the mode rows' own runs to it.
+    low = ["--samples", "0", *pins("low")]
+    figures, _ = simulate(CROSSINGS, plain, corners, out / "plain", low)
+    tone, _ = simulate(CROSSINGS, ["two_tone"], cold, out / "two_tone", low)
     figures.update(tone)
+    moded = {}
+    for mode in MODES:
+        if mode != "low":
+            moded[mode], _ = simulate(CROSSINGS, list(MODE_BENCHES), corners, out / mode,
+                                      ["--samples", "0", *pins(mode)])
     everywhere = list(LOCK_CORNERS) + corners
-    margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom", ["--samples", "0"])
+    margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom", low)
     schematic_margins, _ = simulate(CROSSINGS, ["headroom"], everywhere, out / "headroom_schematic",
-                                ["--schematic", "--samples", "0"])
+                                ["--schematic", *low])
     fast = [corner for corner in everywhere if corner.startswith("ff")]
-    power_down, _ = simulate(CROSSINGS, ["pd_op", "idd"], fast, out / "pd_op")
+    power_down, _ = simulate(CROSSINGS, ["pd_op", "idd"], fast, out / "pd_op", pins("low"))
     lines = ["# Crossings record", "",
              header("make crossings", netlist_note()) + " The second headroom table is from the "
              "schematic (signoff sim --schematic).", "",
              "The crossings join the slow and fast ends of the MOS, resistor and capacitor corners, the "
              "supply and the temperature in the combinations that the lock's four corners leave out. "
-             "Each figure is the bench's own at that corner, held to the row's limit. The two-tone "
+             "Each figure is the bench's own at that corner, held to the row's limit, in the low mode "
+             "unless a table names another. The two-tone "
              "bench runs at the cold crossings only. The specification holds the supply currents at "
              "one corner each (idd_active at tt, idd_pd at ff_hot), so their figures here show how far "
              "each current moves over the ranges rather than a verdict on those rows.", ""]
@@ -145,7 +185,9 @@ def crossings(output):
                     {f"headroom {corner}" for corner in everywhere if ("headroom", corner) not in margins} |
                     {f"headroom {corner} (schematic)" for corner in everywhere
                      if ("headroom", corner) not in schematic_margins} |
-                    {f"two_tone {corner}" for corner in cold if ("two_tone", corner) not in figures})
+                    {f"two_tone {corner}" for corner in cold if ("two_tone", corner) not in figures} |
+                    {f"{bench} {corner} ({mode} mode)" for mode in moded for bench in MODE_BENCHES
+                     for corner in corners if (bench, corner) not in moded[mode]})
     lines += ["## Rows", "", "| Row | Limit | Unit | " + " | ".join(corners) + " |",
               "|---|---|---|" + "---|" * len(corners)]
     for row in rows():
@@ -157,6 +199,16 @@ def crossings(output):
                 line.append("not run")
             else:
                 line.append(cell(figures.get((row["bench"], corner)), row["figure"], row))
+        lines.append("| " + " | ".join(line) + " |")
+    lines += ["", "## Mode rows", "",
+              "The rows of the medium and high modes on the ac, noise and sparam benches, with both "
+              "pins set. The low mode's rows are the table above.", "",
+              "| Row | Limit | Unit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
+    for row in mode_rows():
+        if row["mode"] not in moded:
+            continue
+        line = [row["name"], bound(row), row["unit"]]
+        line += [cell(moded[row["mode"]].get((row["bench"], corner)), row["figure"], row) for corner in corners]
         lines.append("| " + " | ".join(line) + " |")
     lines += ["", "## Headroom", "",
               f"Drain-source voltage over the device's own Vdsat, in mV, from the headroom bench's device "
@@ -225,14 +277,15 @@ def mismatch(output, samples, tone_samples):
             ("ss_cold", "ss_cold", ["two_tone"], tone_samples, {})]
     lines = ["# Mismatch record", "",
              header("make mc", netlist_note()) + " Each sample is one fixed-seed draw of the "
-             "command's mismatch models. A row is listed under the corner where its samples ran, "
+             "command's mismatch models, in the low mode. A row is listed under the corner where its samples ran, "
              "whatever corner its own configuration names.", "",
              "| Corner | Row | Limit | Unit | Samples | Mean | Sigma | Mean + 3 sigma | Worst | Outside |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
     for number, (corner, label, benches, count, at) in enumerate(runs):
         folder = ROOT / f"build/records/mismatch/run{number}"
-        extra = ["--at", ",".join(f"{key}={value:g}" for key, value in at.items())] if at else []
+        extra = [argument for key, value in at.items() for argument in ("--at", f"{key}={value:g}")]
+        extra += pins("low")
         _, run = simulate(MISMATCH, benches, [corner], folder, ["--samples", str(count), *extra])
         if run.returncode not in (0, 1):
             failed.append(f"signoff sim of {' '.join(benches)} at {label} exited with {run.returncode}")
@@ -266,11 +319,14 @@ def mismatch(output, samples, tone_samples):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Crossings and mismatch records.")
-    parser.add_argument("record", choices=("crossings", "mc"))
+    parser.add_argument("record", choices=("crossings", "mc", "netlist"))
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--tone-samples", type=int, default=20)
     args = parser.parse_args(argv)
     try:
+        if args.record == "netlist":
+            print(netlist_note())
+            return 0
         if args.record == "crossings":
             return crossings(ROOT / "doc/crossings_record.md")
         return mismatch(ROOT / "doc/mc_record.md", args.samples, args.tone_samples)

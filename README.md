@@ -214,6 +214,12 @@ the pending list (signoff/pending), which make check prints. It also needs ngspi
 netgen, KLayout and Python 3 with the packages in requirements.txt. The layout pictures need
 the klayout Python module, which the machine's EDA interpreter ($PYTHON_EXE) carries.
 
+requirements.txt pins each package to the release that CI installed on 2026-12-24 for the
+system's Python 3.13 (`make venv PYTHON=/usr/bin/python3`, as .ci/run does), so that a new
+release cannot move a figure unseen. Some pins need Python 3.12 or later. The packages that they pull in are not pinned. To move
+a pin, change its version, run `make check` and the records whose figures come from Python
+(make sweep, make plots, make touchstone), and commit the new pin with the records.
+
 ## Files
 
 | Folder | Contents |
