@@ -8,7 +8,7 @@ XPC pdc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XNC pdc en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XPC
 
 * HEADER
-XHD vddr pdh vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 6 mV drop at ss_cold
+XHD vddr pdh vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 9 mV drop at ss_cold on bias_ref's 74 uA, 26 mV at 0.2 mA
 
 * CLAMPS
 XC1 vb1 pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the lines carry no DC current, so 1 um is ample
