@@ -8,9 +8,9 @@ xtail rf_in vtail vss lna_tail
 xbuf d1 rf_out vbuf vsink vdd vss out_buf
 
 * WIRE LOADS
-* lna_core, lna_tail and bias_ref are drawn, and their extracted netlists carry their own
-* wiring and pins. What stays here is estimated: the routes between blocks and the pad, and the
-* inner nets of out_buf and en_ctrl, which are not drawn. Inner nets are reached by their flattened names.
+* lna_core, lna_tail, bias_ref and en_ctrl are drawn, and their extracted netlists carry their
+* own wiring and pins. What stays here is estimated: the routes between blocks and the pad, and
+* the inner nets of out_buf, which is not drawn. Inner nets are reached by their flattened names.
 * The MIM bottom-plate estimate sits on the plate's net, since the kit's cap_cmim model has none.
 cw_rf_in rf_in vss 25f ; pad and its route to the core and the tail
 cw_d1 d1 vss 5f ; core to follower
@@ -23,8 +23,6 @@ cw_vsink vsink vss 5f
 cw_vddr vddr vss 5f
 cw_buf_gf xbuf.gf vss 8f ; Cc3 bottom plate
 cw_buf_dbuf xbuf.dbuf vss 5f
-cw_en_pdh xen.pdh vss 5f ; inverter to the reference header
-cw_en_pdc xen.pdc vss 10f ; inverter to the five clamps, one at each bias line
 cw_mmb mmb vss 10f ; mode inverters to the reference's switches
 cw_mhb mhb vss 15f
 cw_mhr mhr vss 10f ; driver to the core's R2 switch
