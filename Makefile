@@ -32,7 +32,7 @@ test: $(VENV)/.done
 
 # LAYOUT
 # One Magic script a drawn block, run from the project root so that it writes into build/layout.
-DRAWN := lna_core lna_tail bias_ref en_ctrl
+DRAWN := lna_core lna_tail bias_ref out_buf en_ctrl
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
