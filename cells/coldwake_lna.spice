@@ -8,21 +8,17 @@ xtail rf_in vtail vss lna_tail
 xbuf d1 rf_out vbuf vsink vdd vss out_buf
 
 * WIRE LOADS
-* lna_core, lna_tail, bias_ref and en_ctrl are drawn, and their extracted netlists carry their
-* own wiring and pins. What stays here is estimated: the routes between blocks and the pad, and
-* the inner nets of out_buf, which is not drawn. Inner nets are reached by their flattened names.
-* The MIM bottom-plate estimate sits on the plate's net, since the kit's cap_cmim model has none.
+* Every block is drawn, and its extracted netlist carries its own wiring and pins. What stays
+* here is estimated: the routes between blocks and the pad.
 cw_rf_in rf_in vss 25f ; pad and its route to the core and the tail
 cw_d1 d1 vss 5f ; core to follower
-cw_rf_out rf_out vss 15f ; follower source and its route to the mixer
+cw_rf_out rf_out vss 15f ; route to the mixer
 cw_vb1 vb1 vss 5f
 cw_vb2 vb2 vss 5f
 cw_vtail vtail vss 10f ; reference to the tail and the cascode sink in the core
 cw_vbuf vbuf vss 5f
 cw_vsink vsink vss 5f
 cw_vddr vddr vss 5f
-cw_buf_gf xbuf.gf vss 8f ; Cc3 bottom plate
-cw_buf_dbuf xbuf.dbuf vss 5f
 cw_mmb mmb vss 10f ; mode inverters to the reference's switches
 cw_mhb mhb vss 15f
 cw_mhr mhr vss 10f ; driver to the core's R2 switch

@@ -81,8 +81,8 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "f": 1e-15}
 # The en_ctrl inverter outputs (xen.pdh, xen.pdc) and the mode lines (mmb, mhb, mhr) sit at a
 # rail while the LNA is on and are left out.
-WIRE_NETS = {"rf_in": "s1", "d1": "d1", "xbuf.gf": "gf", "rf_out": "out", "vb1": "vb1", "vb2": "vb2",
-             "vtail": "vtail", "vbuf": "vbuf", "vsink": "vsink", "xbuf.dbuf": "dbuf"}
+WIRE_NETS = {"rf_in": "s1", "d1": "d1", "rf_out": "out", "vb1": "vb1", "vb2": "vb2", "vtail": "vtail",
+             "vbuf": "vbuf", "vsink": "vsink"}
 
 
 def spice_number(text):

@@ -3,6 +3,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -139,6 +140,15 @@ def plot(results, run, path):
     figure.savefig(path)
 
 
+def drawn_note():
+    cells = tomllib.loads((ROOT / "signoff/coldwake.toml").read_text()).get("cell", [])
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    schematic = [cell["name"] for cell in cells if not cell.get("layout")]
+    if not schematic:
+        return f"every block ({', '.join(drawn)}) extracted"
+    return f"{', '.join(drawn)} extracted, {', '.join(schematic)} as schematics"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model curves at the four corners in each mode for the datasheet.")
     parser.add_argument("--out", default="build/sweep", help="signoff sim run folder, one below it a mode")
@@ -150,8 +160,7 @@ def main(argv=None):
 
     results = {mode: simulate(ROOT / args.out / mode, mode, args.schematic, args.jobs) for mode in modes.MODES}
     run = f"commit {revision()}"
-    netlist = ("every block as a schematic" if args.schematic
-               else "lna_core, lna_tail and bias_ref extracted, out_buf and en_ctrl as schematics")
+    netlist = "every block as a schematic" if args.schematic else drawn_note()
     (ROOT / args.record).write_text(record(results, run, netlist))
     plot(results, run, ROOT / args.plot)
     print(f"wrote {args.record} and {args.plot}")

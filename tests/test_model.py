@@ -174,7 +174,7 @@ def test_parameter_file_with_a_bad_number_fails(case_dir):
 # WIRE LOADS
 def test_wire_loads_of_the_top_level():
     loads = params.wire_loads(ROOT / "cells/coldwake_lna.spice")
-    assert set(loads) == {"s1", "d1", "gf", "dbuf", "out", *BIAS_NETS}
+    assert set(loads) == {"s1", "d1", "out", *BIAS_NETS}
     assert all(0 < c < 1e-12 for c in loads.values())
 
 
