@@ -20,7 +20,7 @@ PROJECT = ROOT / "signoff/coldwake.toml"
 CROSSINGS = "records/crossings.toml"
 MISMATCH = "records/mismatch.toml"
 LOCK_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-RESULT = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+RESULT = re.compile(r"^(\w+) (\w+)(?: \w+=[^ :]+)*: (.*)$")  # nominal lines, with any settings
 MARGIN_MIN_MV = 50.0  # saturation margin asked of M1, M3, the tail and the sink
 MODE_BENCHES = ("ac", "noise", "sparam")  # the mode rows run at the crossings
 

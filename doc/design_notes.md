@@ -481,6 +481,31 @@ ss_cold and 6.97 dB of NF at ss_hot in the clean-clone run of 4c8d298 (all three
 extracted), against 13.86 dB, -12.37 dB and 7.03 dB before the modes. The stubs add about 1 ohm in series
 with M2's drain, which a capacitance-only extraction does not show.
 
+## The follower's own ring broke DRC
+
+The generator's guard ring round the 36 um follower came within 0.3 um of its gate ends when
+the gate was contacted at one end only (pSD.j). The follower now has no ring of its own. Its
+body is tied by the sink's ring about 1 um away and by the block's substrate ring, and the
+missing ring and second gate strap take about 1.6 fF off gf. Source and drain strips go up to
+Metal2 only where they are tapped, which halved the coupling of dbuf to rf_out.
+
+## The drawn follower costs 0.3 dB
+
+On its own bench, the drawn out_buf reads 0.24 dB under its schematic (-3.18 against -2.94 dB at
+tt and ss_cold), about half of it at gf and the rest on rf_out. gf carries 7.9 fF against the
+8 fF estimate, but dbuf carries 19 fF against 5 fF, with 5.4 fF of it to rf_out. In the whole
+circuit the gain at ss_cold fell from 14.10 to 13.79 dB in the low mode and by 0.2 to 0.3 dB in
+the two higher modes (ac bench at ss_cold, signoff sim on cfd3920, every block extracted).
+The low mode keeps 1.79 dB over its row there, so the follower was not widened.
+
+## The header drops more than its comment said
+
+The drawn en_ctrl drops 9.3 mV across the header at ss_cold at bias_ref's own 74 uA, where the
+schematic comment gave 6 mV. The comment was corrected. The block's header_drop row holds the
+drop to 30 mV at the 0.2 mA of bias_ref's iddr limit, where it reads 25.8 mV at ss_cold, so the
+row leaves little margin there. vbuf follows vddr at 0.83 V/V, so 30 mV lowers rf_out's DC by
+about 25 mV.
+
 ## Open items
 
 - Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
