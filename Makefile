@@ -6,7 +6,7 @@ TT_BENCHES := ac noise sparam wakeup
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt venv test check layout layout-png iip3 crossings mc sweep plots touchstone clean
+.PHONY: all tt venv test check layout layout-png iip3 crossings largesignal mc sweep plots touchstone clean
 
 all: tt
 
@@ -88,6 +88,13 @@ iip3: $(VENV)/.done layout
 # two_tone at the cold ones, and the saturation margins on the schematic.
 crossings: $(VENV)/.done layout
 	python tools/records.py crossings
+
+# The compression point, the gain, supply current and recovery around -20 and -10 dBm bursts at
+# tt and both slow corners, and S11 and NF with 0 to 600 fF more at rf_in at the four corners,
+# in each mode. The whole record takes about an hour on 8 cores (LARGESIGNAL_JOBS).
+LARGESIGNAL_JOBS ?= 8
+largesignal: $(VENV)/.done layout
+	python tools/largesignal.py -j $(LARGESIGNAL_JOBS)
 
 # 200 fixed-seed samples of ac, sparam and idd at tt and of ac and sparam at ss_cold, and 20 of
 # two_tone at ss_cold.

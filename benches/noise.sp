@@ -22,6 +22,12 @@ vsrc src 0 dc 0 ac 1
 rsrc src port 50 noisy=0
 cblock port rf_in 10p
 
+* PAD AND ESD
+* Capacitance that the integrator's pad and ESD add at rf_in. It is 0 in CI, and the
+* large-signal record sweeps it.
+.param cpad=0
+cpad rf_in 0 {cpad}
+
 xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 

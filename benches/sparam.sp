@@ -23,6 +23,12 @@ cblock1 src1 rf_in 10p
 vport2 src2 0 dc 0 ac 0 portnum 2 z0 50
 cblock2 src2 rf_out 1n
 
+* PAD AND ESD
+* Capacitance that the integrator's pad and ESD add at rf_in. It is 0 in CI, and the
+* large-signal record sweeps it.
+.param cpad=0
+cpad rf_in 0 {cpad}
+
 xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 

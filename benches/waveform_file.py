@@ -79,3 +79,25 @@ def check_finite(figures):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def cycle_stats(time, voltage, freq, t_ref, samples_per_period=64):
+    # Each whole period aligned to t_ref is resampled on its own uniform grid, which gives its
+    # tone amplitude, its mean and the variance around that mean.
+    period = 1 / freq
+    first = int(np.ceil((time[0] - t_ref) / period - 1e-9))
+    last = int(np.floor((time[-1] - t_ref) / period + 1e-9))
+    starts = t_ref + np.arange(first, last) * period
+    if len(starts) == 0:
+        raise MeasurementError("the run is shorter than one tone period")
+
+    offsets = np.arange(samples_per_period) / samples_per_period
+    grid = starts[:, None] + offsets[None, :] * period
+    samples = hermite(time, voltage, grid.ravel()).reshape(grid.shape)
+    amplitude = 2 * np.abs((samples * np.exp(-2j * np.pi * offsets)).mean(axis=1))
+    return starts, amplitude, samples.mean(axis=1), samples.var(axis=1)
+
+
+def check_step(time, limit, label):
+    if np.diff(time).max() > limit:
+        raise MeasurementError(f"time step {label} exceeds {limit * 1e12:.3g} ps")
