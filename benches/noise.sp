@@ -31,12 +31,6 @@ cpad rf_in 0 {cpad}
 xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 
-* PAD
-* The integrator's pad and ESD load on rf_in, zero in the rows. The large-signal record
-* sets it to find the capacitance that the match tolerates.
-.param cpad=0
-cpad rf_in 0 {cpad}
-
 .control
 set num_threads=1
 op

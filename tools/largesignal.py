@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import records
@@ -138,18 +139,22 @@ def build(output, modes, corners, jobs):
     transient = [corner for corner in TRANSIENT_CORNERS if corners is None or corner in corners]
     capacitance = [corner for corner in CAP_CORNERS if corners is None or corner in corners]
     out = ROOT / "build/records/largesignal"
-    figures = {}
+    # The runs of every mode go at once, each with its own share of the cores.
+    bursts = ["--at", "burst_dbm=" + ",".join(str(level) for level in BURSTS_DBM)]
+    sweep = ["--at", "cpad=" + ",".join(f"{cpad}f" for cpad in CPAD_FF)]
+    runs = []
     for mode in modes:
         if transient:
-            for key, values in simulate(["compression"], transient, mode, jobs, out / f"compression_{mode}").items():
-                figures[(mode, *key)] = values
-            bursts = ["--at", "burst_dbm=" + ",".join(str(level) for level in BURSTS_DBM)]
-            for key, values in simulate(["blocker"], transient, mode, jobs, out / f"blocker_{mode}", bursts).items():
-                figures[(mode, *key)] = values
+            runs.append((["compression"], transient, mode, out / f"compression_{mode}", ()))
+            runs.append((["blocker"], transient, mode, out / f"blocker_{mode}", bursts))
         if capacitance:
-            sweep = ["--at", "cpad=" + ",".join(f"{cpad}f" for cpad in CPAD_FF)]
-            for key, values in simulate(["sparam", "noise"], capacitance, mode, jobs, out / f"cpad_{mode}",
-                                        sweep).items():
+            runs.append((["sparam", "noise"], capacitance, mode, out / f"cpad_{mode}", sweep))
+    figures = {}
+    with ThreadPoolExecutor(max_workers=len(runs) or 1) as pool:
+        done = [(mode, pool.submit(simulate, benches, chosen, mode, jobs, folder, extra))
+                for benches, chosen, mode, folder, extra in runs]
+        for mode, future in done:
+            for key, values in future.result().items():
                 figures[(mode, *key)] = values
 
     failed = []
