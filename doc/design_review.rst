@@ -386,20 +386,30 @@ column come from the run named there.
      - Large signals are not recorded: at -20 dBm the gain at ss_cold is 5.3 dB down, and a
        -10 dBm blocker lifts s1 by 155 mV.
      - minor
-     - Open. The compression point and the blocker recovery are recorded with the last two
-       drawn blocks.
-     - None yet.
+     - Recorded, no change to the design. The large-signal record gives the input 1 dB
+       compression point from a stepped tone and the gain, supply current, s1 lift, bias-line
+       excursions and recovery around -20 and -10 dBm bursts, with every block extracted. In
+       this issue it ran at ss_cold in each mode; tt and ss_hot are listed in signoff/pending.
+       The datasheet says that the active-current row is a small-signal figure.
+     - The large-signal record (`make largesignal`) and its known-answer tests in
+       tests/test_largesignal.py.
    * - R13
      - en_ctrl's pdh and pdc carry no wire-load estimate.
      - minor
-     - 5 fF on pdh and 10 fF on pdc in the top level until en_ctrl is drawn.
+     - 5 fF on pdh and 10 fF on pdc in the top level until en_ctrl was drawn. The drawn block
+       carries 4.3 fF of wiring on pdh and 3.9 fF on pdc in its extracted netlist, and the
+       estimates were removed.
      - The wake_up and idd rows, which run through them.
    * - R14
      - The input capacitance budget is unstated: with 200 fF more at rf_in the worst S11 at
        ss_cold is -11.77 dB.
      - minor
-     - Open. Recorded with the last two drawn blocks.
-     - None yet.
+     - Recorded, no change to the design. The sparam and noise benches take a pad
+       capacitance at rf_in (zero in the rows), and the large-signal record sweeps it from 0 to
+       600 fF. The datasheet states the capacitance that keeps S11 at -10 dB or less. In this
+       issue the sweep ran at ss_cold in each mode, where the low mode's match is least; the
+       other corners are listed in signoff/pending.
+     - The pad tables of the large-signal record.
    * - R15
      - Power-down drives st and vp to -0.14 and -0.12 V through the collapse of vddr.
      - note

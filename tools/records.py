@@ -20,7 +20,7 @@ PROJECT = ROOT / "signoff/coldwake.toml"
 CROSSINGS = "records/crossings.toml"
 MISMATCH = "records/mismatch.toml"
 LOCK_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-RESULT = re.compile(r"^(\w+) (\w+)(?: \w+=[^ :]+)*: (.*)$")  # nominal lines, with any settings
+RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :]+)*): (.*)$")  # nominal lines, with any settings
 MARGIN_MIN_MV = 50.0  # saturation margin asked of M1, M3, the tail and the sink
 MODE_BENCHES = ("ac", "noise", "sparam")  # the mode rows run at the crossings
 
@@ -96,9 +96,12 @@ def simulate(config, benches, corners, out, extra=()):
     figures = {}
     for line in run.stdout.splitlines():
         match = RESULT.match(line)
-        if match and match.group(1) in benches and match.group(2) in corners:
+        # A row held at its own setting (the idd rows at 1.32 V) adds runs that were not asked for.
+        settings = {item.split("=")[0] for item in match.group(3).split()} if match else set()
+        asked = {setting.split("=")[0] for setting in extra if "=" in setting}
+        if match and match.group(1) in benches and match.group(2) in corners and settings <= asked:
             values = {}
-            for item in match.group(3).split(", "):
+            for item in match.group(4).split(", "):
                 name, _, value = item.partition("=")
                 try:
                     values[name] = float(value)

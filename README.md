@@ -163,7 +163,7 @@ Run: the whole make check on a clean clone of commit cfd3920, 2026-12-24, .ci/ru
 <!-- end of block rows -->
 
 The crossings of the specification's ranges are in doc/crossings_record.md, the mismatch
-spread in doc/mc_record.md, the model's curves in doc/model_sweep.md, and the open items in
+spread in doc/mc_record.md, large signals and the pad capacitance in doc/largesignal_record.md, the model's curves in doc/model_sweep.md, and the open items in
 signoff/pending.
 
 ## Model
@@ -193,7 +193,8 @@ FD-SOI Low Noise Amplifier Based on Channel Aware Receiver System Analysis", sec
 | `make check` | The test command: the pytest tests, `make layout`, then `signoff run` whole on every configuration in signoff/, then the pending list, and the time taken |
 
 Beyond CI, `make crossings` writes doc/crossings_record.md, `make mc` writes
-doc/mc_record.md, `make iip3` writes doc/iip3_record.md, `make sweep` writes
+doc/mc_record.md, `make iip3` writes doc/iip3_record.md, `make largesignal` writes
+doc/largesignal_record.md (compression, bursts and pad capacitance), `make sweep` writes
 doc/model_sweep.md and doc/sensitivity.png from the model at the four corners in each mode, `make plots`
 draws the datasheet's curves with tools/plots.py, and `make layout-png` draws the layout
 pictures in doc/ with tools/layout_png.py. .ci/run installs what CI uses and runs

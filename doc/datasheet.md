@@ -454,32 +454,53 @@ its 3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
 | lna_core | ![lna_core](lna_core_layout.png) |
 | lna_tail | ![lna_tail](lna_tail_layout.png) |
 | bias_ref | ![bias_ref](bias_ref_layout.png) |
+| out_buf | ![out_buf](out_buf_layout.png) |
+| en_ctrl | ![en_ctrl](en_ctrl_layout.png) |
 
-The pictures are drawn from the GDS that make check builds (`make layout-png`).
+| Block | Area (um²) |
+|---|---|
+| lna_core | 16,044 |
+| bias_ref | 9,055 |
+| out_buf | 2,857 |
+| en_ctrl | 434 |
+| lna_tail | 115 |
+| Total of the blocks | 28,505 |
+
+The areas are area_um2 of each block's own signoff run in the clean-clone run of cfd3920. The
+total is the sum of the five blocks; the top level is not drawn, so routing and pads are not in
+it. The pictures are drawn from the GDS that make check builds (`make layout-png`).
 lna_core covers 16,040 um², against about 3,950 um² before the supply filters. Thirteen of its
 MIM units (13 pF) are filter and cascode-gate capacitors, laid out as a block under the device
 row, the 100 kohm cascode-gate feed runs in eight segments beside it, and the high mode's R2
 branch sits beside R2 with its switch in its own well. bias_ref covers 9,060 um², of which the
 modes' mirror units and switches take about 3,860 um² east of the mirror row, and lna_tail
-115 um² (area_um2 of each block's own signoff run in the clean-clone run of 4c8d298).
+115 um². out_buf is set by its three MIM units (two 29 um drain filter units and the 18 um
+Cc3), and en_ctrl holds an NMOS row under a PMOS row in one well with the header beside the
+inverters.
 
 ## Mismatch and crossings
 
-Both records were made on commit 6935f9e, the drawn design. Over 200 fixed-seed mismatch
-samples (mismatch record, extracted), the gain at ss_cold has a mean of 13.88 dB, a sigma of
-0.56 dB and a worst sample of 12.38 dB, and S11 there a worst of -10.47 dB, so the aims of
-13 dB and -12 dB are missed. The gain at ss_cold follows the reference current, which spreads
-by about 5% (sigma), because the beta multiplier runs near weak inversion at -40 C. At tt the
-gain never falls below 15.14 dB. The supply current at tt has a mean of 1.78 mA and a worst of
-1.95 mA at 1.2 V, while at 1.32 V the mean is 1.94 mA and 27 of 200 samples pass 2 mA. The
-two-tone intercept over 20 samples at ss_cold is -17.53 dBm at worst.
+Both records were made on commit 846ffd1, with every block extracted, in the low mode unless a
+table names another. Over 200 fixed-seed mismatch samples (mismatch record), the gain at
+ss_cold has a mean of 13.71 dB, a sigma of 0.58 dB and a worst sample of 12.32 dB, and S11 there
+a worst of -10.58 dB, so the aims of 13 dB and -12 dB are missed while the rows hold. The gain at
+ss_cold follows the reference current, which spreads by about 5% (sigma), because the beta
+multiplier runs near weak inversion at -40 C. At tt the gain never falls below 15.06 dB. The
+supply current at tt has a mean of 1.77 mA and a worst of 1.92 mA at 1.2 V, while at 1.32 V the
+mean is 1.93 mA and 25 of 200 samples pass 2 mA. The two-tone intercept over 20 samples at
+ss_cold is -17.72 dBm at worst.
 
-At the 13 crossings (crossings record, extracted), every row of the specification holds
-except the supply current at tt, 1.32 V and 85 C (2.11 mA), which the specification does not
-hold there. The lowest gain is 14.04 dB (ss with bcs passives at 85 C), the worst S11 is
--13.3 dB (sf at -40 C), the highest NF 6.88 dB (sf at 85 C), and the supply rejection is
-32.5 dB or more. The headroom tables show M1 and the tail short of 50 mV over Vdsat at ss and
-sf at 85 C, and M3 at ff_hot, fs_hot and ff_hot_1v08.
+At the 13 crossings (crossings record), every low-mode row holds. The lowest gain is 13.98 dB
+(ss with bcs passives at 85 C), the worst S11 -13.75 dB (sf at -40 C), the highest NF 6.84 dB
+(sf at 85 C), the longest wake-up 0.35 us, and the supply rejection is 33.0 dB or more. In the
+medium and high modes the gain, S11 and stability rows hold at every crossing (16.52 dB,
+-16.98 dB and 1.14 at worst), and so does nf_medium (5.58 dB at worst), while nf_high misses at
+the five hot crossings (5.02 to 5.34 dB against 5.0 dB), as at ss_hot. The headroom tables show
+M1 and the tail short of 50 mV over Vdsat at ss and sf at 85 C, and M3 at ff_hot, fs_hot and
+ff_hot_1v08. The record's idd_active figures at the crossings are the idd bench's run at 1.32 V,
+because the record's parser took the extra run that the idd_active_high_supply row adds. The
+parser was mended after the record was made, and the record was not made again, so the supply
+current at the crossings below 1.32 V is not in it.
 
 ## Open items
 
@@ -491,16 +512,19 @@ Every item of signoff/pending, with its reason:
   tail at ss and 85 C, because vcas cannot sit above vdd, and at ff, 1.08 V and 85 C the three
   margins add up to 124 mV. Four attempts on the new topology are in the design notes.
 - idd_high_supply_mismatch: at tt and 1.32 V the nominal current is 1.93 mA, and 7 of the 20
-  samples of the row pass 2 mA (2 of 20 before the mode units, 27 of 200 in the mismatch record
-  of 6935f9e). M2's current rises 10% from
+  samples of the row pass 2 mA (2 of 20 before the mode units, 25 of 200 in the mismatch record
+  of 846ffd1). M2's current rises 10% from
   1.2 to 1.32 V and the reference's 4.6%, and three attempts each moved the rise by 8 to
   12 uA of 160 uA.
 - nf_high: 5.40 dB at ss_hot against 5.0 dB. The high mode raises M2's current at its fixed
   width, and switching the width costs the low mode more than its margins allow (design
   notes, three attempts).
-- iip3_medium and iip3_high: -17.0 and -16.8 dBm at ss_cold against -16 and -14 dBm (model).
+- iip3_medium and iip3_high: -17.1 and -16.8 dBm at ss_cold against -16 and -14 dBm (model).
   The products at d1 and in the follower grow with the modes' gain (design notes, three
   attempts each).
 - The start-up injector left open (startup_injector_open and its wake-up twin) is a listed
   miss. The K = 8 loop starts from leakage at every corner and sample, so neither the startup
   nor the wake-up row catches it. The design was not weakened to catch it.
+- The large-signal record ran at ss_cold only in this issue, and the intercept record and the
+  plots were not made again with every block extracted (listed as largesignal_tt_ss_hot and
+  records_not_regenerated).
