@@ -319,6 +319,26 @@ tones at ss_cold in the low mode, which gives IIP3 = -17.2 dBm (two_tone bench, 
 -17.0 and -16.6 dBm at -36 and -24 dBm a tone, and the medium and high modes at the same three
 levels.
 
+## Large signals and pad capacitance
+
+At ss_cold the input 1 dB compression point is -25.9, -25.8 and -25.8 dBm in the low, medium
+and high modes. During a -20 dBm burst the gain stands at 9.1, 12.3 and 13.2 dB, and the gain
+is back within 0.5 dB of its small-signal value 2 ns after the burst. A -10 dBm burst lifts s1
+by about 150 mV and the supply current to 1.53, 2.05 and 2.54 mA. After it the gain returns
+within 0.5 dB in 0.214, 0.169 and 0.180 us, inside the 0.5 us aim. st moves by 0.4 mV at most,
+so the start-up never fires. vb1 and vbuf are kicked by up to 54 and 31 mV at the burst's
+1 ns edges and settle back in 100 to 200 ns. The idd_active rows are small-signal figures,
+with the tone at -40 dBm or less.
+
+Extra capacitance at rf_in from the pad and ESD moves the low mode's match most. At ss_cold
+S11 stays at -10 dB or less up to 400 fF (-10.34 dB) and reaches -9.51 dB at 500 fF, while the
+medium and high modes keep -12.7 dB at 600 fF. NF rises by 0.47 dB at 400 fF in the low mode.
+The budget for the pad and ESD is 400 fF, beyond the 25 fF route estimate of the top level.
+
+All figures come from the large-signal record (`make largesignal` on commit c8c8927, every block
+extracted). That run covered ss_cold only, so tt, ss_hot and the other corners of the pad sweep
+are not in it (signoff/pending).
+
 ## Model
 
 The model (model/, Python) solves the small-signal circuit of the whole LNA from named
