@@ -94,11 +94,11 @@ def simulate(config, benches, corners, out, extra=()):
                "--out", str(out), *extra]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures = {}
+    # A row held at its own setting (the idd rows at 1.32 V) adds runs that were not asked for.
+    asked = {setting.split("=")[0] for setting in extra if "=" in setting}
     for line in run.stdout.splitlines():
         match = RESULT.match(line)
-        # A row held at its own setting (the idd rows at 1.32 V) adds runs that were not asked for.
         settings = {item.split("=")[0] for item in match.group(3).split()} if match else set()
-        asked = {setting.split("=")[0] for setting in extra if "=" in setting}
         if match and match.group(1) in benches and match.group(2) in corners and settings <= asked:
             values = {}
             for item in match.group(4).split(", "):
