@@ -91,9 +91,9 @@ crossings: $(VENV)/.done layout
 
 # The compression point, the gain, supply current and recovery around -20 and -10 dBm bursts at
 # tt and both slow corners, and S11 and NF with 0 to 600 fF more at rf_in at the four corners,
-# in each mode. The runs of the three modes go at once, so the record takes about 40 minutes
-# on 8 cores; one compression run alone takes about 18 minutes.
-LARGESIGNAL_JOBS ?= 8
+# in each mode. The nine runs (three benches in three modes) go at once on one core each, so the
+# record takes about an hour on 8 cores, set by the compression runs.
+LARGESIGNAL_JOBS ?= 1
 largesignal: $(VENV)/.done layout
 	python tools/largesignal.py -j $(LARGESIGNAL_JOBS)
 

@@ -294,3 +294,11 @@ def test_limit_sentence_names_the_worst_case():
     text = largesignal.limit_sentence({0: -12.0, 100: -11.0, 200: -9.0}, {200: "ss_cold in the low mode"},
                                       "every corner")
     assert "150 fF" in text and "ss_cold in the low mode" in text
+
+
+def test_capacitance_limit_takes_the_row_of_each_figure():
+    nf = {0: 7.0, 100: 7.2, 200: 7.6}
+    assert largesignal.capacitance_limit(nf, 7.5) == (pytest.approx(175.0), False)
+    assert largesignal.capacitance_limit(nf, 6.0)[0] is None
+    text = largesignal.limit_sentence(nf, {200: "ss_hot"}, "every corner in the low mode", "NF", 7.5)
+    assert "worst NF" in text and "175 fF" in text and "ss_hot" in text

@@ -21,6 +21,7 @@ BURSTS_DBM = (-20, -10)
 CPAD_FF = (0, 100, 200, 300, 400, 500, 600)
 RECOVERY_AIM_US = 0.5
 S11_MAX_DB = -10.0
+NF_MAX_DB = {"low": 7.5, "medium": 6.0, "high": 5.0}
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 LINES = ("vb1", "vb2", "vtail", "vbuf", "vsink", "st")
@@ -93,28 +94,28 @@ def recovery(values):
     return text + " **over the aim**" if values["recovery_us"] > RECOVERY_AIM_US else text
 
 
-def capacitance_limit(worst):
-    """Largest pad capacitance (fF) at which the worst S11 is still within S11_MAX_DB, by linear
+def capacitance_limit(worst, limit_db=S11_MAX_DB):
+    """Largest pad capacitance (fF) at which the worst figure is still within limit_db, by linear
     interpolation between the sweep's values, or None where it misses without any. The second value
     is True where the sweep never reaches the limit."""
     points = sorted(worst.items())
-    if not points or points[0][1] > S11_MAX_DB:
+    if not points or points[0][1] > limit_db:
         return None, False
-    for (low, low_s11), (high, high_s11) in zip(points, points[1:]):
-        if high_s11 > S11_MAX_DB:
-            return low + (S11_MAX_DB - low_s11) / (high_s11 - low_s11) * (high - low), False
+    for (low, low_db), (high, high_db) in zip(points, points[1:]):
+        if high_db > limit_db:
+            return low + (limit_db - low_db) / (high_db - low_db) * (high - low), False
     return points[-1][0], True
 
 
-def limit_sentence(worst, setter, scope):
-    limit, beyond = capacitance_limit({cpad: s11 for cpad, s11 in worst.items()})
+def limit_sentence(worst, setter, scope, figure="S11", limit_db=S11_MAX_DB):
+    limit, beyond = capacitance_limit(worst, limit_db)
     if limit is None:
-        return f"The worst S11 over {scope} misses {S11_MAX_DB:g} dB without any pad capacitance."
+        return f"The worst {figure} over {scope} misses {limit_db:g} dB without any pad capacitance."
     if beyond:
-        return (f"The worst S11 over {scope} stays at {S11_MAX_DB:g} dB or less over the whole sweep, "
+        return (f"The worst {figure} over {scope} stays at {limit_db:g} dB or less over the whole sweep, "
                 f"up to {limit:.0f} fF of pad and ESD capacitance.")
     above = min(cpad for cpad in worst if cpad > limit)
-    return (f"The worst S11 over {scope} stays at {S11_MAX_DB:g} dB or less with up to {limit:.0f} fF "
+    return (f"The worst {figure} over {scope} stays at {limit_db:g} dB or less with up to {limit:.0f} fF "
             f"of pad and ESD capacitance, by linear interpolation between the columns. The worst case "
             f"at {above} fF is {setter[above]}.")
 
@@ -217,6 +218,8 @@ def build(output, modes, corners, jobs):
 
     if capacitance:
         worst, setter = {}, {}
+        worst_nf = {mode: {} for mode in modes}
+        nf_setter = {mode: {} for mode in modes}
         tables = {"sparam": ("s11_db", "Worst S11 from 2.40 to 2.48 GHz (dB)"),
                   "noise": ("nf_db", "NF at 2.44 GHz (dB)")}
         lines += ["## Input capacitance", "",
@@ -231,15 +234,25 @@ def build(output, modes, corners, jobs):
                     for cpad in CPAD_FF:
                         values = get(mode, bench, corner, cpad=cpad * 1e-15)
                         entries.append(value(values, name))
-                        if bench == "sparam" and values is not None and name in values:
-                            if values[name] > worst.get(cpad, -1e9):
-                                worst[cpad] = values[name]
-                                setter[cpad] = f"{corner} in the {mode} mode"
+                        if values is None or name not in values:
+                            continue
+                        if bench == "sparam" and values[name] > worst.get(cpad, -1e9):
+                            worst[cpad] = values[name]
+                            setter[cpad] = f"{corner} in the {mode} mode"
+                        if bench == "noise" and values[name] > worst_nf[mode].get(cpad, -1e9):
+                            worst_nf[mode][cpad] = values[name]
+                            nf_setter[mode][cpad] = corner
                     lines.append(f"| {corner} | {mode} | " + " | ".join(entries) + " |")
             lines.append("")
         complete = not any(item.startswith("sparam") for item in failed)
         scope = "every corner and mode above" if complete else "the runs that gave a figure"
         lines += [limit_sentence(worst, setter, scope), ""]
+        # each mode's NF against its own row
+        for mode in modes:
+            complete = not any(item.startswith("noise") and f" {mode} mode" in item for item in failed)
+            scope = f"every corner in the {mode} mode" if complete else f"the {mode} mode's runs that gave a figure"
+            lines.append("- " + limit_sentence(worst_nf[mode], nf_setter[mode], scope, "NF", NF_MAX_DB[mode]))
+        lines.append("")
 
     lines += ["## Runs that failed", ""]
     lines += [f"- {item}" for item in sorted(set(failed))] if failed else ["None."]
