@@ -196,19 +196,19 @@ Run: the whole make check on a clean clone of commit cfd3920, 2026-12-24, .ci/ru
 
 The medium mode meets every row of its own but the intercept, and the high mode every row
 but the intercept and the NF at ss_hot. The high mode's NF there (5.40 dB against 5.0 dB) and
-both modes' intercepts at ss_cold (-17.0 and -16.8 dBm against -16 and -14 dBm) stay on the
-pending list with their attempts (design notes). The modes trade intercept for gain: the medium mode's gain is 2.0 to 2.7 dB over its
+both modes' intercepts at ss_cold (-17.1 and -16.8 dBm against -16 and -14 dBm) stay on the
+pending list with their attempts (design notes). The modes trade intercept for gain: the medium mode's gain is 1.8 to 2.5 dB over its
 row at the slow corners, and the products at d1 and the follower grow with it, so the
 intercepts of the higher modes come out at the low mode's level rather than above it.
 
-Two-tone intercepts of the transistors, from the model bench in each mode (dBm, -30 dBm a
-tone, the run of the table above):
+Intercepts from the model bench in each mode, beside the two-tone transient of the transistors
+in the same run (dBm, -30 dBm a tone, `make sweep` on commit d4252bf):
 
 | Mode | ss_cold, model | ss_cold, two tones | ss_hot, model | ss_hot, two tones |
 |---|---|---|---|---|
-| low | -17.17 | -17.16 | -15.33 | -15.26 |
-| medium | -17.02 | -17.23 | -15.18 | -15.36 |
-| high | -16.79 | -17.19 | -15.37 | -15.43 |
+| low | -17.25 | -17.24 | -15.40 | -15.32 |
+| medium | -17.09 | -17.29 | -15.21 | -15.36 |
+| high | -16.84 | -17.22 | -15.36 | -15.41 |
 
 The intercept record (`make iip3`) holds the two-tone bench at three levels in each mode.
 
@@ -246,9 +246,9 @@ from the run of the table above.
 ### The code (0, 1)
 
 mode_high high with mode_medium low is not a mode. It adds the high mode's units and the R2
-branch without the medium mode's units, and at tt gives 17.68 dB of gain, 5.15 dB of NF, a
-worst in-band S11 of -27.5 dB, mu of 1.16 and 2.65 mA (ac, noise, sparam and idd benches, one
-signoff sim run at tt on commit 73cc863, extracted).
+branch without the medium mode's units, and at tt gives 17.46 dB of gain, 5.16 dB of NF, a
+worst in-band S11 of -27.5 dB, mu of 1.15 and 2.65 mA (ac, noise, sparam and idd benches, one
+signoff sim run at tt on commit d4252bf, every block extracted).
 
 ### Battery life
 
@@ -256,8 +256,8 @@ Equation (1) of "An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Ch
 Receiver System Analysis" (section 3.4), with the usage split of its Table 2 (76% low, 23%
 medium and 1% high), gives the battery-life gain of the three modes against an LNA that stays
 in the high mode: P_high / (0.76 P_low + 0.23 P_medium + 0.01 P_high). With 2.13, 3.35 and
-4.38 mW at tt the model prints 1.80 (1.79 at ss_cold and 1.75 at ss_hot; model bench, the run
-of the table above). The paper's own receiver powers of Table 2 (2.2, 5.8 and 10 mW) give 3.2
+4.38 mW at tt the model prints 1.80 (1.79 at ss_cold and 1.75 at ss_hot; model bench in
+`make sweep` on commit d4252bf). The paper's own receiver powers of Table 2 (2.2, 5.8 and 10 mW) give 3.2
 by the same equation, and the paper states a factor of 5 for its three-mode receiver
 (section 3.4) and 6.7 with its measured LNA (section 5.2, Table 6). The gain here is smaller
 because the high mode draws only twice the low mode's power.
@@ -290,19 +290,19 @@ filter, since part of the supply reaches rf_out without passing d1.
 
 | Figure (psrr bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Pin-referred rejection at 2.44 GHz (dB) | 36.2 | 34.4 | 34.5 | 37.0 |
-| vdd to rf_out at 2.44 GHz (dB) | -20.2 | -20.5 | -20.7 | -19.8 |
-| vdd noise near 2.44 GHz that costs 0.5 dB of NF (nV/√Hz) | 22.2 | 20.0 | 23.0 | 22.3 |
-| vdd to rf_out at 1 MHz (dB) | -2.6 | -2.7 | -2.7 | -2.5 |
-| 1 MHz ripple that moves rf_out by 1 mV (mV) | 1.35 | 1.37 | 1.37 | 1.33 |
+| Pin-referred rejection at 2.44 GHz (dB) | 37.0 | 35.2 | 35.1 | 37.9 |
+| vdd to rf_out at 2.44 GHz (dB) | -21.0 | -21.4 | -21.3 | -20.7 |
+| vdd noise near 2.44 GHz that costs 0.5 dB of NF (nV/√Hz) | 23.9 | 21.6 | 24.2 | 24.4 |
+| vdd to rf_out at 1 MHz (dB) | -2.6 | -2.8 | -2.7 | -2.5 |
+| 1 MHz ripple that moves rf_out by 1 mV (mV) | 1.35 | 1.37 | 1.37 | 1.34 |
 
-The supply noise density near 2.44 GHz must stay under 20 nV/√Hz at the worst of the four
-corners (ss_cold), and under 15 nV/√Hz at the worst crossing (ss with bcs passives at -40 C,
-where the filters' RC is least), for the noise figure to rise by 0.5 dB or less. Below about
-100 MHz the filters do nothing, and rf_out follows vdd at about 0.74 V/V through the vbuf
-divider, so low-frequency ripple reaches the mixer input nearly whole. The table comes from
-the psrr bench in the signoff run of a clean clone of commit 6935f9e, and the crossing figure
-from the same bench in the crossings record (both extracted core, tail and reference).
+The supply noise density near 2.44 GHz must stay under 21 nV/√Hz at the worst of the four
+corners (ss_cold), and under CROSSING_NOISE nV/√Hz at the worst crossing (CROSSING_NAME), for
+the noise figure to rise by 0.5 dB or less. Below about 100 MHz the filters do nothing, and
+rf_out follows vdd at about 0.74 V/V through the vbuf divider, so low-frequency ripple reaches
+the mixer input nearly whole. The table comes from one signoff sim run of the psrr bench at the
+four corners on commit d4252bf in the low mode, and the crossing figure from the same bench in
+the crossings record, both with every block extracted.
 
 ## Wake-up and intercept
 
@@ -315,8 +315,8 @@ From the enable edge the output settles within 0.5 dB at 0.36 us at ss_cold in t
 
 With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 25.7 dB below the
 tones at ss_cold in the low mode, which gives IIP3 = -17.2 dBm (two_tone bench, transistors,
-`make plots` on commit 5927a64). The intercept record (`make iip3` on commit fda523b) gives
--17.0 and -16.6 dBm at -36 and -24 dBm a tone, and the medium and high modes at the same three
+`make plots` on commit PLOTS_COMMIT). The intercept record (`make iip3` on commit d4252bf) gives
+-17.1 and -16.6 dBm at -36 and -24 dBm a tone, and the medium and high modes at the same three
 levels.
 
 ## Large signals and pad capacitance
@@ -362,68 +362,68 @@ and 2.44 GHz, its noise currents and its DC sweeps. It runs the two-tone transie
 transistors beside the model. A pytest case runs the model's own equations in ngspice as
 controlled sources and holds the Volterra intercept to the transient's within 0.1 dB.
 
-The model bench runs in the mode of its row, with the blocks' parameters taken in that mode,
-and the tables below come from its runs in the clean-clone run of 4c8d298 (extracted core,
-tail and reference), in each mode at the four corners.
+The model bench runs in the mode of its row, with the blocks' parameters taken in that mode.
+The tables below come from its runs in `make sweep` on commit d4252bf (model sweep record),
+with every block extracted, in each mode at the four corners.
 
 | Model bench, low mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gain, model (dB) | 16.27 | 14.11 | 14.09 | 17.34 |
-| Gain, transistors (dB) | 16.26 | 14.10 | 14.08 | 17.33 |
-| NF, model (dB) | 5.95 | 5.90 | 7.07 | 6.05 |
+| Gain, model (dB) | 16.02 | 13.81 | 13.79 | 17.13 |
+| Gain, transistors (dB) | 16.00 | 13.79 | 13.77 | 17.11 |
+| NF, model (dB) | 5.95 | 5.90 | 7.08 | 6.05 |
 | Worst S11 in band, model (dB) | -20.2 | -12.7 | -13.3 | -32.1 |
-| IIP3, model (dBm) | -14.88 | -17.17 | -15.33 | -13.24 |
-| IIP3, transistors, two tones (dBm) | -14.90 | -17.16 | -15.26 | -13.29 |
-| Re(Zout) (ohm) | 175 | 202 | 200 | 155 |
-| Available gain (dB) | 6.5 | 4.9 | 4.9 | 7.1 |
-| Sensitivity, available gain (dBm) | -90.6 | -89.6 | -89.2 | -91.0 |
+| IIP3, model (dBm) | -14.98 | -17.25 | -15.40 | -13.31 |
+| IIP3, transistors, two tones (dBm) | -15.01 | -17.24 | -15.32 | -13.35 |
+| Re(Zout) (ohm) | 173 | 198 | 197 | 153 |
+| Available gain (dB) | 6.3 | 4.8 | 4.8 | 7.0 |
+| Sensitivity, available gain (dBm) | -90.6 | -89.5 | -89.1 | -90.9 |
 
 | Model bench, medium mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gain, model (dB) | 19.24 | 17.76 | 17.06 | 19.44 |
-| Gain, transistors (dB) | 19.23 | 17.75 | 17.05 | 19.43 |
+| Gain, model (dB) | 19.03 | 17.50 | 16.82 | 19.28 |
+| Gain, transistors (dB) | 19.02 | 17.48 | 16.80 | 19.26 |
 | NF, model (dB) | 4.80 | 4.54 | 5.76 | 5.10 |
-| Worst S11 in band, model (dB) | -23.9 | -23.1 | -22.6 | -18.8 |
-| IIP3, model (dBm) | -14.34 | -17.02 | -15.18 | -13.06 |
-| IIP3, transistors, two tones (dBm) | -14.62 | -17.23 | -15.36 | -13.19 |
-| Re(Zout) (ohm) | 128 | 151 | 147 | 113 |
-| Available gain (dB) | 9.1 | 8.1 | 7.6 | 9.2 |
-| Sensitivity, available gain (dBm) | -92.7 | -92.2 | -91.4 | -92.6 |
+| Worst S11 in band, model (dB) | -23.8 | -23.1 | -22.6 | -18.8 |
+| IIP3, model (dBm) | -14.41 | -17.09 | -15.21 | -13.06 |
+| IIP3, transistors, two tones (dBm) | -14.66 | -17.29 | -15.36 | -13.17 |
+| Re(Zout) (ohm) | 127 | 148 | 145 | 112 |
+| Available gain (dB) | 9.0 | 8.0 | 7.5 | 9.2 |
+| Sensitivity, available gain (dBm) | -92.6 | -92.1 | -91.3 | -92.6 |
 
 | Model bench, high mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gain, model (dB) | 20.05 | 18.74 | 17.84 | 20.13 |
-| Gain, transistors (dB) | 20.03 | 18.73 | 17.82 | 20.11 |
+| Gain, model (dB) | 19.86 | 18.51 | 17.63 | 19.98 |
+| Gain, transistors (dB) | 19.84 | 18.48 | 17.59 | 19.96 |
 | NF, model (dB) | 4.57 | 4.29 | 5.49 | 4.88 |
-| Worst S11 in band, model (dB) | -19.7 | -40.1 | -29.4 | -16.2 |
-| IIP3, model (dBm) | -13.88 | -16.79 | -15.37 | -12.56 |
-| IIP3, transistors, two tones (dBm) | -14.45 | -17.19 | -15.43 | -13.03 |
-| Re(Zout) (ohm) | 110 | 130 | 124 | 96 |
-| Available gain (dB) | 10.0 | 9.1 | 8.5 | 10.1 |
-| Sensitivity, available gain (dBm) | -93.3 | -92.9 | -92.0 | -93.2 |
+| Worst S11 in band, model (dB) | -19.7 | -40.3 | -29.5 | -16.1 |
+| IIP3, model (dBm) | -13.93 | -16.84 | -15.36 | -12.54 |
+| IIP3, transistors, two tones (dBm) | -14.45 | -17.22 | -15.41 | -12.98 |
+| Re(Zout) (ohm) | 108 | 128 | 122 | 95 |
+| Available gain (dB) | 9.9 | 9.0 | 8.4 | 10.0 |
+| Sensitivity, available gain (dBm) | -93.2 | -92.8 | -92.0 | -93.1 |
 
-The model's gain agrees with the transistors' to 0.02 dB in every mode and corner. Its
-intercept agrees to 0.08 dB in the low mode and reads 0.1 to 0.3 dB high in the medium mode
-and 0.06 to 0.57 dB high in the high mode. At ss_cold the transistors' intercept at -30 dBm a tone
-lies 0.28 to 0.36 dB under that at -36 dBm in the higher modes (intercept record), so part of
+The model's gain agrees with the transistors' to 0.032 dB in every mode and corner. Its
+intercept agrees to 0.08 dB in the low mode and reads 0.11 to 0.26 dB high in the medium mode
+and 0.05 to 0.52 dB high in the high mode. At ss_cold the transistors' intercept at -30 dBm a tone
+lies 0.27 to 0.35 dB under that at -36 dBm in the higher modes (intercept record), so part of
 the gap is the level of the two-tone run rather than the model; the rest was not traced. The high mode's
 R2 branch sits near the edge of saturation, so the model carries it with R2 as one conductance
 and a transconductance from r2m. Its NF reads about 0.1 dB over the noise bench's, because it
 takes the reference's noise at its bias lines as uncorrelated. The ideal 1/(gm1(1+|A|)) reads
 5 to 9% under the model's Rin, which is finding 4 of the design review: gmb1, gds1 and the
-cascode node raise it (model sweep record of 22cba99: 58.9 ohm against 54.6 ohm at tt).
+cascode node raise it (model sweep record of d4252bf: 58.9 ohm against 54.6 ohm at tt).
 
 The judged sensitivity refers a 15 dB NF next stage to the input through the available gain
 G_A = |Av_emf|²·Rs/Re(Zout), with Av_emf the open-circuit output over the source's EMF, and
 adds -174 dBm/Hz, 2 MHz and 10 dB of SNR. "An Ultra-Low Power 28 nm FD-SOI Low Noise
 Amplifier Based on Channel Aware Receiver System Analysis" (section 3.5) refers the next stage
-through the pin voltage gain squared. That reads 3.4 to 4.3 dB more optimistic here, because the follower's output resistance is 150 to 200 ohm, not 50 ohm.
+through the pin voltage gain squared. That reads 2.6 to 4.3 dB more optimistic here, because the follower's output resistance is 150 to 200 ohm, not 50 ohm.
 
 ![Sensitivity against the next stage's NF](sensitivity.png)
 
 The sensitivity keeps the standard's -85 dBm up to a next stage of about 20 dB NF at the
 slow corners in the low mode, and the medium and high modes hold their -90 and -91.5 dBm rows
-up to about 17 and 15.7 dB at ss_hot (model sweep record of 22cba99, in each mode).
+up to about 17 and 15.7 dB at ss_hot (model sweep record of d4252bf, in each mode).
 
 ## From FD-SOI to SG13G2
 
@@ -435,7 +435,7 @@ the 1.2 V supply pays for a cascode on M1 and for the follower rather than for m
 
 The (gm1, gm2) point moved to 5.2 mS and 11.0 mS at tt (model bench). Three effects drove it:
 
-- A at M1's gate is 2.46 at tt and 2.21 at ss_cold, well under gm2·(R2 || ro2) = 4.5. M2's
+- A at M1's gate is 2.52 at tt and 2.27 at ss_cold (model sweep run), well under gm2·(R2 || ro2) = 4.5. M2's
   ro2 of 1.8 kohm shunts the 538 ohm R2, and the Cc2 and Cc1 dividers and the boost-node pole
   take the rest. gm1 had to rise so that gm1(1+A) still reaches 20 mS.
 - M2's drain noise is the largest term of the noise figure, because it does not pass the Cc2
@@ -449,9 +449,9 @@ the balance is the same in kind. At tt the input admittance at s1 was 16.4 - j2.
 boost-node pole makes A lag by 48 degrees. The Cc2 path into M2's Miller-loaded gate adds
 1.6 + j4.3 mS, the tail 1.0 + j0.7 mS (its drain and, through its Cgd, the vtail line) and
 the pad 0.4 mS of susceptance. At ss_cold the same balance gave 12.5 - j1.6 mS, so the slow
-corner's match is set by the real part, not by the residual susceptance. On the drawn design
-the model's Rin is 80 ohm at ss_cold and S11 there -12.4 dB (model bench on 3d1d947, sparam
-bench).
+corner's match is set by the real part, not by the residual susceptance. With every block
+drawn, the model's Rin is 78.4 ohm at ss_cold and its worst in-band S11 there -12.7 dB (model
+sweep run of d4252bf).
 
 ## Figure of merit
 
