@@ -219,15 +219,15 @@ mode at tt, with the bandwidth from 100 MHz to the 3 dB point of the sweep above
 
 | Mode | Gv (dB) | F (dB) | Pdc (mW) | 3 dB point (GHz) | FoM |
 |---|---|---|---|---|---|
-| low | 16.26 | 5.85 | 2.13 | 1.45 | 3.2 |
-| medium | 19.23 | 4.69 | 3.35 | 1.73 | 7.2 |
-| high | 20.03 | 4.47 | 4.38 | 1.78 | 6.6 |
+| low | 16.00 | 5.85 | 2.13 | 1.41 | 2.7 |
+| medium | 19.02 | 4.69 | 3.35 | 1.68 | 6.7 |
+| high | 19.84 | 4.48 | 4.38 | 1.73 | 6.1 |
 
 Gv, F and Pdc (1.2 V times the idd_active rows) come from the run of the table above, and the
-3 dB points from the sweep of `make plots` on commit 5927a64.
+3 dB points from the sweep of `make plots` on commit d4252bf.
 
-The gain at 100 MHz stands 4 to 8 dB over the in-band gain in every mode, and higher in the
-higher modes, so out-of-band blockers below the band see more gain than the channel.
+The gain at 100 MHz stands 4.6 to 7.6 dB over the in-band gain and reaches 24.4 dB in the
+high mode at tt, so out-of-band blockers below the band see more gain than the channel.
 
 ### Mode changes
 
@@ -264,15 +264,15 @@ because the high mode draws only twice the low mode's power.
 
 ## Frequency response
 
-The curves below come from `make plots` (tools/plots.py) on commit 73cc863, which runs sweep
+The curves below come from `make plots` (tools/plots.py) on commit d4252bf, which runs sweep
 copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
 benches at ss_cold, all through `signoff sim` with the drawn blocks extracted, in the low mode.
 
 ![Gain, NF and S11 against frequency at the four corners](frequency_response.png)
 
-The gain is 21.2 to 22.4 dB at 100 MHz and has fallen by 3 dB at 1.45 GHz at tt (1.25 GHz at
+The gain is 21.1 to 22.4 dB at 100 MHz and has fallen by 3 dB at 1.41 GHz at tt (1.22 GHz at
 ss_cold), so the band sits on the slope of the boost-node and d1 poles. From 500 MHz to
-2.44 GHz it loses 5.3 dB at tt and 6.4 dB at ss_cold. The gain keeps 1.9 dB of margin over
+2.44 GHz it loses 5.5 dB at tt and 6.7 dB at ss_cold. The gain keeps 1.6 dB of margin over
 the 12 dB row at 2.40 to 2.48 GHz at the slow corners. The noise figure is lowest at 1.0 to
 1.5 GHz and stands 0.2 to 0.7 dB above that minimum in the band. The S11 notch sits at
 1.55 GHz at tt, near 1.1 GHz at the slow corners and at 2.45 GHz at ff_hot (frequency sweep of
@@ -458,11 +458,11 @@ sweep run of d4252bf).
 The figure of merit of "An Ultra-Low Power 28 nm FD-SOI Low Noise Amplifier Based on Channel
 Aware Receiver System Analysis" (its equation (2)) is
 FoM = 20·log10(Gv·BW / (Pdc·(F - 1))), with Gv linear, BW in GHz, Pdc in mW and F the noise
-factor. In the low mode at tt, with Gv = 16.26 dB (6.50), F = 5.85 dB (3.84), Pdc = 1.2 V ·
-1.779 mA = 2.13 mW and BW = 1.35 GHz, it is 3.2, and 7.2 and 6.6 in the medium and high modes
+factor. In the low mode at tt, with Gv = 16.00 dB (6.31), F = 5.85 dB (3.85), Pdc = 1.2 V ·
+1.779 mA = 2.13 mW and BW = 1.31 GHz, it is 2.7, and 6.7 and 6.1 in the medium and high modes
 (mode section above). The bandwidth is taken from 100 MHz, where the sweep starts and the gain
-is still flat, to the 3 dB point at 1.45 GHz (frequency sweep of `make plots` on commit
-73cc863, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
+is still flat, to the 3 dB point at 1.41 GHz (frequency sweep of `make plots` on commit
+d4252bf, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
 6 GHz, NF 7.3 dB, 0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares.
 The low mode draws 7.1 times that design's power from its 1.2 V supply, follower included, and
 its 3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
