@@ -197,8 +197,14 @@ def run_note(benches):
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = f"{commit} with uncommitted changes" if dirty else commit
     drawn = list(drawn_cells())
+    cells = [cell["name"] for cell in tomllib.loads(PROJECT.read_text()).get("cell", [])]
     names = ", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else "".join(drawn)
-    netlist = f"{names} extracted, other blocks schematic" if drawn else "every block schematic"
+    if drawn and len(drawn) == len(cells):
+        netlist = f"every block extracted ({names})"
+    elif drawn:
+        netlist = f"{names} extracted, other blocks schematic"
+    else:
+        netlist = "every block schematic"
     return f"Run: {CONFIG} {' '.join(benches)}, commit {state}; {netlist}."
 
 
