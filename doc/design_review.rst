@@ -388,11 +388,14 @@ column come from the run named there.
      - minor
      - Recorded, no change to the design. The large-signal record gives the input 1 dB
        compression point from a stepped tone and the gain, supply current, s1 lift, bias-line
-       excursions and recovery around -20 and -10 dBm bursts, with every block extracted. In
-       this issue it ran at ss_cold in each mode; tt and ss_hot are listed in signoff/pending.
+       excursions and recovery around -20 and -10 dBm bursts, with every block extracted, at
+       tt, ss_cold and ss_hot in each mode. On commit a5b9f1f the compression point is -25.9
+       to -23.2 dBm, a -20 dBm burst takes 3.0 to 5.1 dB of gain, a -10 dBm burst lifts s1 by
+       107 to 162 mV and the low mode's current at tt to 2.05 mA, and the gain is back within
+       0.5 dB 0.015 to 0.214 us after it, inside the 0.5 us aim. st moves by 0.39 mV at most.
        The datasheet says that the active-current row is a small-signal figure.
-     - The large-signal record (`make largesignal`) and its known-answer tests in
-       tests/test_largesignal.py.
+     - The large-signal record (`make largesignal`, commit a5b9f1f) and its known-answer tests
+       in tests/test_largesignal.py.
    * - R13
      - en_ctrl's pdh and pdc carry no wire-load estimate.
      - minor
@@ -406,10 +409,12 @@ column come from the run named there.
      - minor
      - Recorded, no change to the design. The sparam and noise benches take a pad
        capacitance at rf_in (zero in the rows), and the large-signal record sweeps it from 0 to
-       600 fF. The datasheet states the capacitance that keeps S11 at -10 dB or less. In this
-       issue the sweep ran at ss_cold in each mode, where the low mode's match is least; the
-       other corners are listed in signoff/pending.
-     - The pad tables of the large-signal record.
+       600 fF at the four corners in each mode. On commit a5b9f1f S11 stays at -10 dB or less
+       up to 440 fF everywhere, least at ss_cold in the low mode (-12.51 and -11.92 dB at 100
+       and 200 fF), and NF holds its row up to 400 fF in the low mode and 315 fF in the
+       medium mode. The datasheet states these budgets for the nominal devices; the budget
+       over mismatch is not recorded.
+     - The pad tables of the large-signal record (`make largesignal`, commit a5b9f1f).
    * - R15
      - Power-down drives st and vp to -0.14 and -0.12 V through the collapse of vddr.
      - note

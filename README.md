@@ -62,6 +62,12 @@ block's reactance helps the match. The NF figures are therefore the conservative
 S11 figures are not (copies of the sparam and noise benches with the block changed, signoff sim
 on commit 6935f9e, extracted).
 
+The pad and ESD may add up to 400 fF at rf_in, beyond the 25 fF route estimate, before NF at
+ss_hot reaches the low mode's 7.5 dB row, and 315 fF before the medium mode's 6 dB row; S11
+stays at -10 dB or less up to 440 fF at the four corners in every mode (large-signal record of
+a5b9f1f, extracted). These budgets are for the nominal devices; over mismatch at ss_cold they
+are smaller and not recorded (datasheet, section Large signals and pad capacitance).
+
 | Cell | Contents | Current at tt (design split) |
 |---|---|---|
 | lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter and the high mode's second branch, Cc1 with Rb1, Cc2 with Rb2 | M2 0.76 mA, cascode gate line 0.1 uA |

@@ -202,7 +202,7 @@ row at the slow corners, and the products at d1 and the follower grow with it, s
 intercepts of the higher modes come out at the low mode's level rather than above it.
 
 Intercepts from the model bench in each mode, beside the two-tone transient of the transistors
-in the same run (dBm, -30 dBm a tone, `make sweep` on commit d4252bf):
+in the same run (dBm, -30 dBm a tone, `make sweep` on commit a5b9f1f):
 
 | Mode | ss_cold, model | ss_cold, two tones | ss_hot, model | ss_hot, two tones |
 |---|---|---|---|---|
@@ -224,7 +224,7 @@ mode at tt, with the bandwidth from 100 MHz to the 3 dB point of the sweep above
 | high | 19.84 | 4.48 | 4.38 | 1.73 | 6.1 |
 
 Gv, F and Pdc (1.2 V times the idd_active rows) come from the run of the table above, and the
-3 dB points from the sweep of `make plots` on commit d4252bf.
+3 dB points from the sweep of `make plots` on commit a5b9f1f.
 
 The gain at 100 MHz stands 4.6 to 7.6 dB over the in-band gain and reaches 24.4 dB in the
 high mode at tt, so out-of-band blockers below the band see more gain than the channel.
@@ -248,7 +248,7 @@ from the run of the table above.
 mode_high high with mode_medium low is not a mode. It adds the high mode's units and the R2
 branch without the medium mode's units, and at tt gives 17.46 dB of gain, 5.16 dB of NF, a
 worst in-band S11 of -27.5 dB, mu of 1.15 and 2.65 mA (ac, noise, sparam and idd benches, one
-signoff sim run at tt on commit d4252bf, every block extracted).
+signoff sim run at tt on commit a5b9f1f, every block extracted).
 
 ### Battery life
 
@@ -257,14 +257,14 @@ Receiver System Analysis" (section 3.4), with the usage split of its Table 2 (76
 medium and 1% high), gives the battery-life gain of the three modes against an LNA that stays
 in the high mode: P_high / (0.76 P_low + 0.23 P_medium + 0.01 P_high). With 2.13, 3.35 and
 4.38 mW at tt the model prints 1.80 (1.79 at ss_cold and 1.75 at ss_hot; model bench in
-`make sweep` on commit d4252bf). The paper's own receiver powers of Table 2 (2.2, 5.8 and 10 mW) give 3.2
+`make sweep` on commit a5b9f1f). The paper's own receiver powers of Table 2 (2.2, 5.8 and 10 mW) give 3.2
 by the same equation, and the paper states a factor of 5 for its three-mode receiver
 (section 3.4) and 6.7 with its measured LNA (section 5.2, Table 6). The gain here is smaller
 because the high mode draws only twice the low mode's power.
 
 ## Frequency response
 
-The curves below come from `make plots` (tools/plots.py) on commit d4252bf, which runs sweep
+The curves below come from `make plots` (tools/plots.py) on commit a5b9f1f, which runs sweep
 copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
 benches at ss_cold, all through `signoff sim` with the drawn blocks extracted, in the low mode.
 
@@ -297,12 +297,13 @@ filter, since part of the supply reaches rf_out without passing d1.
 | 1 MHz ripple that moves rf_out by 1 mV (mV) | 1.35 | 1.37 | 1.37 | 1.34 |
 
 The supply noise density near 2.44 GHz must stay under 21 nV/√Hz at the worst of the four
-corners (ss_cold), and under CROSSING_NOISE nV/√Hz at the worst crossing (CROSSING_NAME), for
-the noise figure to rise by 0.5 dB or less. Below about 100 MHz the filters do nothing, and
+corners (ss_cold), and under 15.8 nV/√Hz at the worst crossing (ss with bcs passives at -40 C),
+for the noise figure to rise by 0.5 dB or less. Below about 100 MHz the filters do nothing, and
 rf_out follows vdd at about 0.74 V/V through the vbuf divider, so low-frequency ripple reaches
 the mixer input nearly whole. The table comes from one signoff sim run of the psrr bench at the
-four corners on commit d4252bf in the low mode, and the crossing figure from the same bench in
-the crossings record, both with every block extracted.
+four corners on commit a5b9f1f in the low mode, and the crossing figure from the psrr runs of
+`make crossings` on commit a5b9f1f (their run logs; the record's table gives the rejection),
+both with every block extracted.
 
 ## Wake-up and intercept
 
@@ -313,31 +314,52 @@ From the enable edge the output settles within 0.5 dB at 0.36 us at ss_cold in t
 
 ![Two-tone output spectrum at ss_cold](two_tone_ss_cold.png)
 
-With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 25.7 dB below the
+With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 25.5 dB below the
 tones at ss_cold in the low mode, which gives IIP3 = -17.2 dBm (two_tone bench, transistors,
-`make plots` on commit PLOTS_COMMIT). The intercept record (`make iip3` on commit d4252bf) gives
+`make plots` on commit a5b9f1f). The intercept record (`make iip3` on commit a5b9f1f) gives
 -17.1 and -16.6 dBm at -36 and -24 dBm a tone, and the medium and high modes at the same three
 levels.
 
 ## Large signals and pad capacitance
 
-At ss_cold the input 1 dB compression point is -25.9, -25.8 and -25.8 dBm in the low, medium
-and high modes. During a -20 dBm burst the gain stands at 9.1, 12.3 and 13.2 dB, and the gain
-is back within 0.5 dB of its small-signal value 2 ns after the burst. A -10 dBm burst lifts s1
-by about 150 mV and the supply current to 1.53, 2.05 and 2.54 mA. After it the gain returns
-within 0.5 dB in 0.214, 0.169 and 0.180 us, inside the 0.5 us aim. st moves by 0.4 mV at most,
-so the start-up never fires. vb1 and vbuf are kicked by up to 54 and 31 mV at the burst's
-1 ns edges and settle back in 100 to 200 ns. The idd_active rows are small-signal figures,
-with the tone at -40 dBm or less.
+| Mode | Input P1dB, tt / ss_cold / ss_hot (dBm) | Gain in a -20 dBm burst, worst corner (dB) | Recovery after -10 dBm, worst corner (us) |
+|---|---|---|---|
+| low | -23.8 / -25.9 / -24.2 | 9.1 (ss_cold) | 0.214 (ss_cold) |
+| medium | -23.4 / -25.8 / -24.2 | 12.3 (ss_cold) | 0.169 (ss_cold) |
+| high | -23.2 / -25.8 / -24.3 | 13.2 (ss_cold) | 0.180 (ss_cold) |
 
-Extra capacitance at rf_in from the pad and ESD moves the low mode's match most. At ss_cold
-S11 stays at -10 dB or less up to 400 fF (-10.34 dB) and reaches -9.51 dB at 500 fF, while the
-medium and high modes keep -12.7 dB at 600 fF. NF rises by 0.47 dB at 400 fF in the low mode.
-The budget for the pad and ESD is 400 fF, beyond the 25 fF route estimate of the top level.
+The input 1 dB compression point lies between -25.9 and -23.2 dBm over tt and both slow corners
+in every mode, so the -20 dBm input of IEEE 802.15.4 lies 3.2 to 5.9 dB above it: during a -20
+dBm burst the gain falls by 3.0 to 5.1 dB, and it is back within 0.5 dB of its small-signal
+value 1.2 to 2.1 ns after the burst. A -10 dBm burst lifts s1 by 107 to 162 mV and the low
+mode's supply current from 1.78 to 2.05 mA at tt (1.17 to 1.53 mA at ss_cold). After it the gain
+returns within 0.5 dB in 0.015 to 0.214 us, inside the 0.5 us aim at every corner and mode. st
+moves by 0.39 mV at most, so the start-up never fires. The period means of vb1 and vbuf move by
+up to 54 and 31 mV from the burst's start to the end of the run, and the other bias lines by 12
+mV or less. The idd_active rows are small-signal figures, with the tone at -40 dBm or less.
 
-All figures come from the large-signal record (`make largesignal` on commit c8c8927, every block
-extracted). That run covered ss_cold only, so tt, ss_hot and the other corners of the pad sweep
-are not in it (signoff/pending).
+Extra capacitance at rf_in from the pad and ESD moves the low mode's match most, at the slow
+corners. With 100 and 200 fF the worst in-band S11 is -12.51 and -11.92 dB at ss_cold and
+-12.94 and -12.23 dB at ss_hot in the low mode, and -15.53 and -14.83 dB at worst in the
+medium and high modes (ff_hot, high mode). Over the four corners and three modes S11 stays at
+-10 dB or less up to 440 fF, interpolated between the 400 fF (-10.34 dB) and 500 fF
+(-9.51 dB) columns of ss_cold in the low mode. Both figures are beyond the 25 fF route
+estimate of the top level.
+
+The pad also costs noise figure, 0.07 to 0.10 dB for each 100 fF near zero in every mode. In
+the low mode NF stays at 7.5 dB or less at every corner up to 400 fF (7.50 dB at ss_hot), and
+in the medium mode at 6 dB or less up to 315 fF. The high mode misses its 5 dB row at ss_hot
+with no pad capacitance (5.40 dB, Open items).
+
+The budget for the pad and ESD at the corners is therefore 400 fF for the low mode, whose rows
+the specification holds, set by NF at ss_hot with no margin left, and 315 fF where the medium
+mode's NF row must hold too; S11 alone allows 440 fF. These hold for the nominal devices only:
+over the mismatch samples at ss_cold the worst S11 is -10.58 dB with no pad capacitance, so
+the budget that also holds over mismatch is smaller and is not recorded.
+
+All figures come from the large-signal record (`make largesignal` on commit a5b9f1f, every
+block extracted), which runs the compression and burst benches at tt, ss_cold and ss_hot and
+the pad sweep at the four corners, in every mode.
 
 ## Model
 
@@ -363,7 +385,7 @@ transistors beside the model. A pytest case runs the model's own equations in ng
 controlled sources and holds the Volterra intercept to the transient's within 0.1 dB.
 
 The model bench runs in the mode of its row, with the blocks' parameters taken in that mode.
-The tables below come from its runs in `make sweep` on commit d4252bf (model sweep record),
+The tables below come from its runs in `make sweep` on commit a5b9f1f (model sweep record),
 with every block extracted, in each mode at the four corners.
 
 | Model bench, low mode | tt | ss_cold | ss_hot | ff_hot |
@@ -411,7 +433,7 @@ R2 branch sits near the edge of saturation, so the model carries it with R2 as o
 and a transconductance from r2m. Its NF reads about 0.1 dB over the noise bench's, because it
 takes the reference's noise at its bias lines as uncorrelated. The ideal 1/(gm1(1+|A|)) reads
 5 to 9% under the model's Rin, which is finding 4 of the design review: gmb1, gds1 and the
-cascode node raise it (model sweep record of d4252bf: 58.9 ohm against 54.6 ohm at tt).
+cascode node raise it (model sweep record of a5b9f1f: 58.9 ohm against 54.6 ohm at tt).
 
 The judged sensitivity refers a 15 dB NF next stage to the input through the available gain
 G_A = |Av_emf|²·Rs/Re(Zout), with Av_emf the open-circuit output over the source's EMF, and
@@ -423,7 +445,7 @@ through the pin voltage gain squared. That reads 2.6 to 4.3 dB more optimistic h
 
 The sensitivity keeps the standard's -85 dBm up to a next stage of about 20 dB NF at the
 slow corners in the low mode, and the medium and high modes hold their -90 and -91.5 dBm rows
-up to about 17 and 15.7 dB at ss_hot (model sweep record of d4252bf, in each mode).
+up to about 17 and 15.7 dB at ss_hot (model sweep record of a5b9f1f, in each mode).
 
 ## From FD-SOI to SG13G2
 
@@ -451,7 +473,7 @@ boost-node pole makes A lag by 48 degrees. The Cc2 path into M2's Miller-loaded 
 the pad 0.4 mS of susceptance. At ss_cold the same balance gave 12.5 - j1.6 mS, so the slow
 corner's match is set by the real part, not by the residual susceptance. With every block
 drawn, the model's Rin is 78.4 ohm at ss_cold and its worst in-band S11 there -12.7 dB (model
-sweep run of d4252bf).
+sweep run of a5b9f1f).
 
 ## Figure of merit
 
@@ -462,7 +484,7 @@ factor. In the low mode at tt, with Gv = 16.00 dB (6.31), F = 5.85 dB (3.85), Pd
 1.779 mA = 2.13 mW and BW = 1.31 GHz, it is 2.7, and 6.7 and 6.1 in the medium and high modes
 (mode section above). The bandwidth is taken from 100 MHz, where the sweep starts and the gain
 is still flat, to the 3 dB point at 1.41 GHz (frequency sweep of `make plots` on commit
-d4252bf, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
+a5b9f1f, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
 6 GHz, NF 7.3 dB, 0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares.
 The low mode draws 7.1 times that design's power from its 1.2 V supply, follower included, and
 its 3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
@@ -500,7 +522,7 @@ inverters.
 
 ## Mismatch and crossings
 
-Both records were made on commit 846ffd1, with every block extracted, in the low mode unless a
+Both records were made on commit a5b9f1f, with every block extracted, in the low mode unless a
 table names another. Over 200 fixed-seed mismatch samples (mismatch record), the gain at
 ss_cold has a mean of 13.71 dB, a sigma of 0.58 dB and a worst sample of 12.32 dB, and S11 there
 a worst of -10.58 dB, so the aims of 13 dB and -12 dB are missed while the rows hold. The gain at
@@ -517,10 +539,10 @@ medium and high modes the gain, S11 and stability rows hold at every crossing (1
 -16.98 dB and 1.14 at worst), and so does nf_medium (5.58 dB at worst), while nf_high misses at
 the five hot crossings (5.02 to 5.34 dB against 5.0 dB), as at ss_hot. The headroom tables show
 M1 and the tail short of 50 mV over Vdsat at ss and sf at 85 C, and M3 at ff_hot, fs_hot and
-ff_hot_1v08. The record's idd_active figures at the crossings are the idd bench's run at 1.32 V,
-because the record's parser took the extra run that the idd_active_high_supply row adds. The
-parser was mended after the record was made, and the record was not made again, so the supply
-current at the crossings below 1.32 V is not in it.
+ff_hot_1v08, where M1 keeps 27 mV. The low mode's supply current ranges from 1.26 mA (sf at -40 C) to 2.11 mA (tt at
+85 C and 1.32 V). The specification holds idd_active at tt and 1.2 V only, where it is
+1.78 mA; at 85 C and 1.32 V the current passes 2 mA by 0.11 mA, as at ff_hot (2.46 mA), so an
+integrator's budget for the hot, high-supply end needs 2.5 mA.
 
 ## Open items
 
@@ -533,9 +555,8 @@ Every item of signoff/pending, with its reason:
   margins add up to 124 mV. Four attempts on the new topology are in the design notes.
 - idd_high_supply_mismatch: at tt and 1.32 V the nominal current is 1.93 mA, and 7 of the 20
   samples of the row pass 2 mA (2 of 20 before the mode units, 25 of 200 in the mismatch record
-  of 846ffd1). M2's current rises 10% from
-  1.2 to 1.32 V and the reference's 4.6%, and three attempts each moved the rise by 8 to
-  12 uA of 160 uA.
+  of a5b9f1f). M2's current rises 10% from 1.2 to 1.32 V and the reference's 4.6%, and three
+  attempts each moved the rise by 8 to 12 uA of 160 uA.
 - nf_high: 5.40 dB at ss_hot against 5.0 dB. The high mode raises M2's current at its fixed
   width, and switching the width costs the low mode more than its margins allow (design
   notes, three attempts).
@@ -545,6 +566,3 @@ Every item of signoff/pending, with its reason:
 - The start-up injector left open (startup_injector_open and its wake-up twin) is a listed
   miss. The K = 8 loop starts from leakage at every corner and sample, so neither the startup
   nor the wake-up row catches it. The design was not weakened to catch it.
-- The large-signal record ran at ss_cold only in this issue, and the intercept record and the
-  plots were not made again with every block extracted (listed as largesignal_tt_ss_hot and
-  records_not_regenerated).
