@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 import mode_change  # noqa: E402
 import two_tone  # noqa: E402
 import wakeup_envelope  # noqa: E402
+import records  # noqa: E402
 from waveform_file import MeasurementError, hermite, load_waveforms  # noqa: E402
 
 from model.modes import MODES  # noqa: E402
@@ -196,16 +197,7 @@ def run_note(benches):
     dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"],
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = f"{commit} with uncommitted changes" if dirty else commit
-    drawn = list(drawn_cells())
-    cells = [cell["name"] for cell in tomllib.loads(PROJECT.read_text()).get("cell", [])]
-    names = ", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else "".join(drawn)
-    if drawn and len(drawn) == len(cells):
-        netlist = f"every block extracted ({names})"
-    elif drawn:
-        netlist = f"{names} extracted, other blocks schematic"
-    else:
-        netlist = "every block schematic"
-    return f"Run: {CONFIG} {' '.join(benches)}, commit {state}; {netlist}."
+    return f"Run: {CONFIG} {' '.join(benches)}, commit {state}; netlist {records.netlist_note()}."
 
 
 def new_figure(height, rows=1):

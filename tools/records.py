@@ -217,7 +217,8 @@ def crossings(output):
               f"Drain-source voltage over the device's own Vdsat, in mV, from the headroom bench's device "
               f"copies. Each is held to {MARGIN_MIN_MV:g} mV. The first table is on the netlists above, "
               f"the second on the schematic of every block.", ""]
-    for title, table in (("Extracted, every block", margins), ("Schematic", schematic_margins)):
+    record_netlist = netlist_note()
+    for title, table in ((record_netlist[0].upper() + record_netlist[1:], margins), ("Schematic", schematic_margins)):
         lines += [f"### {title}", "", "| Corner | M1 | M3 | tail | sink |", "|---|---|---|---|---|"]
         for corner in everywhere:
             values = table.get(("headroom", corner))
