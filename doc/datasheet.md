@@ -224,7 +224,7 @@ mode at tt, with the bandwidth from 100 MHz to the 3 dB point of the sweep above
 | high | 19.84 | 4.48 | 4.38 | 1.73 | 6.1 |
 
 Gv, F and Pdc (1.2 V times the idd_active rows) come from the run of the table above, and the
-3 dB points from the sweep of `make plots` on commit a5b9f1f.
+3 dB points from the sweep of `make plots` on commit d8a79ec.
 
 The gain at 100 MHz stands 4.6 to 7.6 dB over the in-band gain and reaches 24.4 dB in the
 high mode at tt, so out-of-band blockers below the band see more gain than the channel.
@@ -264,7 +264,7 @@ because the high mode draws only twice the low mode's power.
 
 ## Frequency response
 
-The curves below come from `make plots` (tools/plots.py) on commit a5b9f1f, which runs sweep
+The curves below come from `make plots` (tools/plots.py) on commit d8a79ec, which runs sweep
 copies of the ac, noise and sparam benches at the four corners, and the wakeup and two_tone
 benches at ss_cold, all through `signoff sim` with the drawn blocks extracted, in the low mode.
 
@@ -302,7 +302,7 @@ for the noise figure to rise by 0.5 dB or less. Below about 100 MHz the filters 
 rf_out follows vdd at about 0.74 V/V through the vbuf divider, so low-frequency ripple reaches
 the mixer input nearly whole. The table comes from one signoff sim run of the psrr bench at the
 four corners on commit a5b9f1f in the low mode, and the crossing figure from the psrr runs of
-`make crossings` on commit a5b9f1f (their run logs; the record's table gives the rejection),
+`make crossings` on commit d8a79ec (their run logs; the record's table gives the rejection),
 both with every block extracted.
 
 ## Wake-up and intercept
@@ -316,7 +316,7 @@ From the enable edge the output settles within 0.5 dB at 0.36 us at ss_cold in t
 
 With -30 dBm a tone at 2.435 and 2.445 GHz, the third-order products stand 25.5 dB below the
 tones at ss_cold in the low mode, which gives IIP3 = -17.2 dBm (two_tone bench, transistors,
-`make plots` on commit a5b9f1f). The intercept record (`make iip3` on commit a5b9f1f) gives
+`make plots` on commit d8a79ec). The intercept record (`make iip3` on commit a5b9f1f) gives
 -17.1 and -16.6 dBm at -36 and -24 dBm a tone, and the medium and high modes at the same three
 levels.
 
@@ -457,7 +457,7 @@ the 1.2 V supply pays for a cascode on M1 and for the follower rather than for m
 
 The (gm1, gm2) point moved to 5.2 mS and 11.0 mS at tt (model bench). Three effects drove it:
 
-- A at M1's gate is 2.52 at tt and 2.27 at ss_cold (model sweep run), well under gm2·(R2 || ro2) = 4.5. M2's
+- A at M1's gate is 2.52 at tt and 2.27 at ss_cold (model sweep run of a5b9f1f), well under gm2·(R2 || ro2) = 4.5. M2's
   ro2 of 1.8 kohm shunts the 538 ohm R2, and the Cc2 and Cc1 dividers and the boost-node pole
   take the rest. gm1 had to rise so that gm1(1+A) still reaches 20 mS.
 - M2's drain noise is the largest term of the noise figure, because it does not pass the Cc2
@@ -484,7 +484,7 @@ factor. In the low mode at tt, with Gv = 16.00 dB (6.31), F = 5.85 dB (3.85), Pd
 1.779 mA = 2.13 mW and BW = 1.31 GHz, it is 2.7, and 6.7 and 6.1 in the medium and high modes
 (mode section above). The bandwidth is taken from 100 MHz, where the sweep starts and the gain
 is still flat, to the 3 dB point at 1.41 GHz (frequency sweep of `make plots` on commit
-a5b9f1f, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
+d8a79ec, transistors). The paper reports 29.3 for its measured design (Gv 16.8 dB, 0.45 to
 6 GHz, NF 7.3 dB, 0.3 mW), aimed at 23, and lists 7 to 22.3 for the other designs it compares.
 The low mode draws 7.1 times that design's power from its 1.2 V supply, follower included, and
 its 3 dB band ends below the channel, where the paper's 5.55 GHz band covers it.
@@ -522,15 +522,15 @@ inverters.
 
 ## Mismatch and crossings
 
-Both records were made on commit a5b9f1f, with every block extracted, in the low mode unless a
-table names another. Over 200 fixed-seed mismatch samples (mismatch record), the gain at
-ss_cold has a mean of 13.71 dB, a sigma of 0.58 dB and a worst sample of 12.32 dB, and S11 there
-a worst of -10.58 dB, so the aims of 13 dB and -12 dB are missed while the rows hold. The gain at
-ss_cold follows the reference current, which spreads by about 5% (sigma), because the beta
-multiplier runs near weak inversion at -40 C. At tt the gain never falls below 15.06 dB. The
-supply current at tt has a mean of 1.77 mA and a worst of 1.92 mA at 1.2 V, while at 1.32 V the
-mean is 1.93 mA and 25 of 200 samples pass 2 mA. The two-tone intercept over 20 samples at
-ss_cold is -17.72 dBm at worst.
+The mismatch record was made on commit a5b9f1f and the crossings record on d8a79ec (the same
+circuits), both with every block extracted, in the low mode unless a table names another. Over
+200 fixed-seed mismatch samples (mismatch record), the gain at ss_cold has a mean of 13.71 dB, a
+sigma of 0.58 dB and a worst sample of 12.32 dB, and S11 there a worst of -10.58 dB, so the aims
+of 13 dB and -12 dB are missed while the rows hold. The gain at ss_cold follows the reference
+current, which spreads by about 5% (sigma), because the beta multiplier runs near weak inversion
+at -40 C. At tt the gain never falls below 15.06 dB. The supply current at tt has a mean of 1.77
+mA and a worst of 1.92 mA at 1.2 V, while at 1.32 V the mean is 1.93 mA and 25 of 200 samples
+pass 2 mA. The two-tone intercept over 20 samples at ss_cold is -17.72 dBm at worst.
 
 At the 13 crossings (crossings record), every low-mode row holds. The lowest gain is 13.98 dB
 (ss with bcs passives at 85 C), the worst S11 -13.75 dB (sf at -40 C), the highest NF 6.84 dB
