@@ -1,12 +1,21 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+
+# PYTHON
+# The pins of requirements.txt need Python 3.12 or later. Unless PYTHON is given, the first
+# new enough interpreter among these builds the venv, so a python3 of 3.11 first on PATH is
+# passed over.
+PYTHON_FOUND = $(shell for p in python3 python3.14 python3.13 python3.12 /usr/bin/python3; do \
+  $$p -c 'import sys; sys.exit(sys.version_info < (3, 12))' >/dev/null 2>&1 && { echo $$p; break; }; done)
+ifeq ($(origin PYTHON),undefined)
+PYTHON = $(PYTHON_FOUND)
+endif
 VENV := .venv
 CONFIG := signoff/coldwake.toml
 TT_BENCHES := ac noise sparam wakeup
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt venv test check layout layout-png iip3 crossings largesignal mc sweep plots touchstone clean
+.PHONY: all tt venv test check layout layout-png iip3 crossings largesignal loss mc sweep plots touchstone clean
 
 all: tt
 
@@ -21,6 +30,10 @@ tt: $(VENV)/.done layout
 	done
 
 $(VENV)/.done: requirements.txt
+	@test -n "$(PYTHON)" || { echo "No Python 3.12 or later was found; requirements.txt needs one. Install it and run: make PYTHON=python3.12"; exit 2; }
+	@version=$$($(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 12))' >/dev/null 2>&1 || \
+	  { echo "$(PYTHON) is Python $${version:-of unknown version}, and requirements.txt needs 3.12 or later. Run: make PYTHON=python3.12 (or a newer one)"; exit 2; }
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
@@ -93,6 +106,11 @@ crossings: $(VENV)/.done layout
 # tt and both slow corners, and S11 and NF with 0 to 600 fF more at rf_in at the four corners,
 # in each mode. The nine runs (three benches in three modes) go at once on one core each, so the
 # record takes about an hour on 8 cores, set by the compression runs.
+# The ac bench on the schematics, on them with the coupling MIMs' plates, and on the extracted
+# layouts, at tt and ss_cold.
+loss: $(VENV)/.done layout
+	python tools/layout_loss.py
+
 LARGESIGNAL_JOBS ?= 1
 largesignal: $(VENV)/.done layout
 	python tools/largesignal.py -j $(LARGESIGNAL_JOBS)

@@ -23,6 +23,15 @@ cblock port rf_in 10p
 xdut rf_in rf_out en mode_medium mode_high vdd 0 coldwake_lna
 cload rf_out 0 150f
 
+* MIM PLATES
+* Zero in every row. The layout-loss run (make loss) sets them on the schematics to the substrate
+* capacitance of each coupling MIM's plates, taken from a lone extracted MIM.
+.param plate_g1=0 plate_boost=0 plate_gf=0 plate_d1=0
+cplate_g1 xdut.xcore.g1 0 {plate_g1}
+cplate_boost xdut.xcore.boost 0 {plate_boost}
+cplate_gf xdut.xbuf.gf 0 {plate_gf}
+cplate_d1 xdut.d1 0 {plate_d1}
+
 .control
 set num_threads=1
 op

@@ -225,8 +225,10 @@ netgen, KLayout and Python 3 with the packages in requirements.txt. The layout p
 the klayout Python module, which the machine's EDA interpreter ($PYTHON_EXE) carries.
 
 requirements.txt pins each package to the release that CI installed on 2026-12-24 for the
-system's Python 3.13 (`make venv PYTHON=/usr/bin/python3`, as .ci/run does), so that a new
-release cannot move a figure unseen. Some pins need Python 3.12 or later. The packages that they pull in are not pinned. To move
+system's Python 3.13, so that a new release cannot move a figure unseen. Some pins need Python
+3.12 or later, so make builds the venv with the first of python3, python3.14, python3.13,
+python3.12 and /usr/bin/python3 that is new enough, and stops with a message that names the
+version to pass as PYTHON when none is. The packages that they pull in are not pinned. To move
 a pin, change its version, run `make check` and the records whose figures come from Python
 (make sweep, make plots, make touchstone), and commit the new pin with the records.
 
