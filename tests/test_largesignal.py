@@ -284,6 +284,20 @@ def test_result_lines_parse():
     assert len(found) == 2
 
 
+def test_mismatch_lines_give_the_highest_sample():
+    stdout = ("sparam ss_cold cpad=100f mode_high=0.0 mode_medium=0.0 mismatch: "
+              "s11_db=-25.136..-21.465(sigma 2.6), mu_min=1.134..1.1401(sigma 0.00433)\n"
+              "noise ss_hot cpad=0f mode_high=0.0 mode_medium=0.0 mismatch: nf_db=6.9..7.1(sigma 0.05)\n")
+    found = largesignal.parse(stdout, ["sparam", "noise"], ["ss_cold", "ss_hot"])
+    assert found[("sparam", "ss_cold", (("cpad", round(100e-15, 18)), ("samples", 1)))]["s11_db"] == -21.465
+    assert found[("noise", "ss_hot", (("cpad", 0.0), ("samples", 1)))] == {"nf_db": 7.1}
+
+
+def test_a_garbled_mismatch_line_is_an_error():
+    with pytest.raises(largesignal.RecordError):
+        largesignal.parse("noise ss_hot cpad=0f mismatch: nf_db=6.9..(sigma)\n", ["noise"], ["ss_hot"])
+
+
 def test_capacitance_limit_interpolates():
     assert largesignal.capacitance_limit({0: -12.0, 100: -11.0, 200: -9.0}) == (pytest.approx(150.0), False)
     assert largesignal.capacitance_limit({0: -12.0, 100: -11.0}) == (100, True)

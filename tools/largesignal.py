@@ -19,10 +19,13 @@ TRANSIENT_CORNERS = ("tt", "ss_cold", "ss_hot")
 CAP_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BURSTS_DBM = (-20, -10)
 CPAD_FF = (0, 100, 200, 300, 400, 500, 600)
+SAMPLE_CORNERS = ("ss_cold", "ss_hot")
+SAMPLES = 20
 RECOVERY_AIM_US = 0.5
 S11_MAX_DB = -10.0
 NF_MAX_DB = {"low": 7.5, "medium": 6.0, "high": 5.0}
-RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
+RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*)( mismatch)?: (.*)$")
+SPREAD = re.compile(r"^(-?[0-9.eE+-]+?)\.\.(-?[0-9.eE+-]+)\(sigma [0-9.eE+-]+\)$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 LINES = ("vb1", "vb2", "vtail", "vbuf", "vsink", "st")
 
@@ -40,7 +43,9 @@ def number(text):
 
 
 def parse(stdout, benches, corners):
-    """Figures of each result line, keyed by bench, corner and the swept values other than the mode pins."""
+    """Figures of each result line, keyed by bench, corner and the swept values other than the mode
+    pins. A mismatch line gives the highest value over its samples of each figure, under the key
+    "samples"."""
     figures = {}
     for line in stdout.splitlines():
         match = RESULT.match(line)
@@ -51,20 +56,23 @@ def parse(stdout, benches, corners):
             name, _, value = item.partition("=")
             if not name.startswith("mode_"):
                 swept[name] = round(number(value), 18)
+        if match.group(4):
+            swept["samples"] = 1
         values = {}
-        for item in filter(None, match.group(4).split(", ")):
+        for item in filter(None, match.group(5).split(", ")):
             name, _, value = item.partition("=")
+            spread = SPREAD.match(value) if match.group(4) else None
             try:
-                values[name] = float(value)
+                values[name] = float(spread.group(2)) if spread else float(value)
             except ValueError as error:
                 raise RecordError(f"unparsed figure in: {line}") from error
         figures[(match.group(1), match.group(2), tuple(sorted(swept.items())))] = values
     return figures
 
 
-def simulate(benches, corners, mode, jobs, out, sweep=()):
+def simulate(benches, corners, mode, jobs, out, sweep=(), samples=0):
     medium, high = MODES[mode]
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", str(samples),
                "-j", str(jobs), "--out", str(out), "--at", f"mode_medium={medium}",
                "--at", f"mode_high={high}", *sweep]
     start = time.monotonic()
@@ -139,6 +147,7 @@ def header(modes, corners):
 def build(output, modes, corners, jobs):
     transient = [corner for corner in TRANSIENT_CORNERS if corners is None or corner in corners]
     capacitance = [corner for corner in CAP_CORNERS if corners is None or corner in corners]
+    sampled = [corner for corner in SAMPLE_CORNERS if corner in capacitance]
     out = ROOT / "build/records/largesignal"
     # The runs of every mode go at once, each with its own share of the cores.
     bursts = ["--at", "burst_dbm=" + ",".join(str(level) for level in BURSTS_DBM)]
@@ -150,10 +159,11 @@ def build(output, modes, corners, jobs):
             runs.append((["blocker"], transient, mode, out / f"blocker_{mode}", bursts))
         if capacitance:
             runs.append((["sparam", "noise"], capacitance, mode, out / f"cpad_{mode}", sweep))
+        if sampled:
+            runs.append((["sparam", "noise"], sampled, mode, out / f"cpad_samples_{mode}", sweep, SAMPLES))
     figures = {}
     with ThreadPoolExecutor(max_workers=len(runs) or 1) as pool:
-        done = [(mode, pool.submit(simulate, benches, chosen, mode, jobs, folder, extra))
-                for benches, chosen, mode, folder, extra in runs]
+        done = [(run[2], pool.submit(simulate, run[0], run[1], run[2], jobs, *run[3:])) for run in runs]
         for mode, future in done:
             for key, values in future.result().items():
                 figures[(mode, *key)] = values
@@ -251,6 +261,41 @@ def build(output, modes, corners, jobs):
         for mode in modes:
             complete = not any(item.startswith("noise") and f" {mode} mode" in item for item in failed)
             scope = f"every corner in the {mode} mode" if complete else f"the {mode} mode's runs that gave a figure"
+            lines.append("- " + limit_sentence(worst_nf[mode], nf_setter[mode], scope, "NF", NF_MAX_DB[mode]))
+        lines.append("")
+
+    if sampled:
+        # The budget holds every nominal corner above and the worst sample at the slow corners.
+        lines += ["## Input capacitance over mismatch", "",
+                  f"The worst of {SAMPLES} mismatch samples (the project's fixed seed) at {' and '.join(sampled)}, "
+                  "with the same added capacitance.", ""]
+        for bench, (name, title) in tables.items():
+            lines += [f"### {title}, worst sample", "",
+                      "| Corner | Mode | " + " | ".join(f"{cpad} fF" for cpad in CPAD_FF) + " |",
+                      "|---|---|" + "---|" * len(CPAD_FF)]
+            for corner in sampled:
+                for mode in modes:
+                    entries = []
+                    for cpad in CPAD_FF:
+                        values = get(mode, bench, corner, cpad=cpad * 1e-15, samples=1)
+                        entries.append(value(values, name))
+                        if values is None or name not in values:
+                            continue
+                        label = f"a sample at {corner} in the {mode} mode"
+                        if bench == "sparam" and values[name] > worst.get(cpad, -1e9):
+                            worst[cpad], setter[cpad] = values[name], label
+                        if bench == "noise" and values[name] > worst_nf[mode].get(cpad, -1e9):
+                            worst_nf[mode][cpad], nf_setter[mode][cpad] = values[name], f"a sample at {corner}"
+                    lines.append(f"| {corner} | {mode} | " + " | ".join(entries) + " |")
+            lines.append("")
+        complete = not failed
+        samples = f"{SAMPLES} samples at {' and '.join(sampled)}"
+        lines += ["The pad and ESD budget is the least of these capacitances:", "",
+                  "- " + limit_sentence(worst, setter, f"every corner and mode, and {samples}" if complete
+                                        else "the runs that gave a figure")]
+        for mode in modes:
+            scope = (f"every corner, and {samples}, in the {mode} mode" if complete
+                     else f"the {mode} mode's runs that gave a figure")
             lines.append("- " + limit_sentence(worst_nf[mode], nf_setter[mode], scope, "NF", NF_MAX_DB[mode]))
         lines.append("")
 
