@@ -110,6 +110,16 @@ proc place {name type x y args} {
     magic::gencell sg13g2::$type $name {*}$args doports 0
 }
 
+# A strip cut back to one contact at y. Erasing its Metal1 from low to high leaves bare diffusion.
+proc one_contact {x y low high} {
+    global contact_size
+    rect m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    erase m1
+    rect ndiffc [expr {$x - $contact_size / 2.0}] [expr {$y - $contact_size / 2.0}] \
+        [expr {$x + $contact_size / 2.0}] [expr {$y + $contact_size / 2.0}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+}
+
 proc net_label {name layer x y} {
     box values [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
     label $name c $layer
@@ -136,8 +146,8 @@ set res_pad_y 0.24     ;# rppd body end to its contact centre
 set ring_gap 1.0       ;# between ring centre lines of neighbouring devices
 set plate_margin 0.6   ;# cap_cmim bottom plate beyond the MIM
 set top_inset 0.8      ;# cap_cmim top plate inside the bottom plate edge
-set ch_gap 2.0         ;# extra room under Cc1, which keeps XCH's plates off boost and g1
-set cf_gap 3.0         ;# Cc1 to the top-row Cf unit, which keeps the r2m plate off the boost plate
+set ch_gap 2.0         ;# extra room under Cc2, which keeps XCH's plates off s1 and g2
+set cf_gap 3.0         ;# Cc2 to the top-row Cf unit, which keeps the r2m plate off the s1 plate
 set well_surround [dict get $rules sub_surround]
 set well_edge [expr {$strip_end + $well_surround}]
 
@@ -243,10 +253,16 @@ set rf_pad_high [expr {$pad_low + $rf_l + 2 * $res_pad_y}]
 # M1 takes its gate contacts on top and M3 on the bottom, so the two gate straps never
 # meet. M3 overlaps M1 by one strip, which makes M1's last drain and M3's first source
 # one x diffusion.
+# Neither device gets Metal2 on its strips, since full Metal1 and Metal2 strips side by side
+# put about 2 fF per finger between d1, x and s1. Only the s1 strips keep full contacts,
+# which keeps the input free of diffusion resistance. Every x and d1 strip is cut back to one
+# contact at its strap once both devices are flattened.
 place xm1 sg13_lv_nmos $tap_x [expr {$diff_bottom - $poly_ext}] \
-    w $finger l $gate_l nf $m1_nf guard 0 topc 1 botc 0 conn_gates 1
+    w $finger l $gate_l nf $m1_nf guard 0 topc 1 botc 0 conn_gates 1 viadrn 0 viasrc 0
+flatten -doinplace xm1
 place xm3 sg13_lv_nmos [expr {$tap_x + $m1_nf * $pitch}] [expr {$diff_bottom - $pad_ext}] \
-    w $finger l $gate_l nf $m3_nf guard 0 topc 0 botc 1 conn_gates 1
+    w $finger l $gate_l nf $m3_nf guard 0 topc 0 botc 1 conn_gates 1 viadrn 0 viasrc 0
+flatten -doinplace xm3
 box values 0um 0um ${ring13_w}um ${ring13_h}um
 sg13g2::subconn_guard_draw
 
@@ -254,11 +270,10 @@ place xrlb rppd $rlb_left 0 w $rlb_w l $rlb_l bar 0
 # M2's even strips are its sources, tied to the ring on Metal1 without vias. The
 # generator's own ring comes within 0.22 um of the gates where there is no gate contact,
 # so M2 gets a ring drawn here.
-# Its odd strips (boost) are contacted only over a short stub at mid-finger, because
-# full-length drain Metal1 beside the vss strips put about 14 fF on boost. The stubs add
-# about 1 ohm of diffusion in series with the drain. The generator draws every strip as a
-# stub at its least coverage, and the vss strips get their full contacts back once M2 is
-# flattened.
+# Its odd strips (boost) are contacted by a single contact at mid-finger, because full-length
+# drain Metal1 beside the vss strips put about 14 fF on boost, and even the generator's
+# shortest stub about 3 fF. The contacts add a few ohms in series with the drain. The vss
+# strips get their full contacts back once M2 is flattened.
 set contact_size [dict get $rules contact_size]
 set diff_surround [dict get $rules diff_surround]
 place xm2 sg13_lv_nmos [expr {$m2_left + $tap_x}] [expr {$m2_diff_bottom - $poly_ext}] \
@@ -269,6 +284,10 @@ for {set k 0} {$k <= $m2_nf} {incr k 2} {
     rect ndiffc [expr {$x - $contact_size / 2.0}] [expr {$m2_diff_bottom + $diff_surround}] \
         [expr {$x + $contact_size / 2.0}] [expr {$m2_diff_top - $diff_surround}]
     rect m1 [expr {$x - 0.13}] [expr {$m2_diff_bottom + $diff_surround}] [expr {$x + 0.13}] [expr {$m2_diff_top - $diff_surround}]
+}
+set y_b [expr {$m2_diff_bottom + $m2_finger / 2.0}]
+for {set k 1} {$k < $m2_nf} {incr k 2} {
+    one_contact [col2 $k] $y_b $m2_diff_bottom $m2_diff_top
 }
 box values ${m2_left}um 0um [expr {$m2_left + $ring2_w}]um ${ring2_h}um
 sg13g2::subconn_guard_draw
@@ -311,39 +330,47 @@ rect m1 $srh_left [expr {$y_srh_tie - 0.2}] $srh_source_x [expr {$y_srh_tie + 0.
 rect m1 [expr {$srh_source_x + $srh_nf * $pitch}] [expr {$y_srh_tie - 0.2}] [expr {$srh_left + $ring_srh_w}] [expr {$y_srh_tie + 0.2}]
 
 # TOP ROW
+# Cc1 stands over M1 and M2, so that g1 and boost each rise a few microns straight into
+# their plates. s1 takes the long way to Cc2 instead, since its wiring costs far less gain.
 set row_top [expr {max($ring13_h, $ring2_h, $rlb_l + 2 * $res_ring_y, $r2_l + 2 * $res_ring_y)}]
 set y_g2 [expr {$row_top + 1.2}]
-set y_g1 [expr {$y_g2 + 1.4}]
-set y_boost [expr {$y_g1 + 1.4}]
+set y_s1_line [expr {$y_g2 + 1.4}]
+set y_boost [expr {$y_s1_line + 1.4}]
+set y_g1 $y_boost
+set y_vb1 [expr {$y_boost + 0.7}]
 set y_cap [expr {$y_boost + 1.8}]
 
-# Cc2 has its top plate on s1 and its bottom plate on g2. The bottom plate's substrate
-# capacitance then sits beside Cgs2 in the Cc2 divider instead of on the input match.
+# Cc1 has its top plate on boost and its bottom plate on g1, where the plate load only
+# trims the Cc1 to Cgs1 divider and stays off the boost pole.
 set x_s1 -1.6
-set cc2_left [expr {$x_s1 - 0.82 - $top_inset}]
-set cc2_right [place_cap xcc2 $cc2_left $y_cap $cc2_n $cc2_uw $cc2_ul]
+set cap_left [expr {$x_s1 - 0.82 - $top_inset}]
+set cc1_left $cap_left
+set cc1_right [place_cap xcc1 $cc1_left $y_cap $cc1_n $cc1_uw $cc1_ul]
 
 set res_ring_w [expr {$rb2_w + 2 * $res_ring_x}]
-set rb2_left [expr {$cc2_right + 1.0}]
-set rb2_x {}
+set rb1_left [expr {$cc1_right + 2.0}]
 set rb1_x {}
-for {set k 0} {$k < $rb2_units} {incr k} {
-    set left [expr {$rb2_left + $k * ($res_ring_w + $ring_gap)}]
-    place xrb2_$k rppd $left $y_cap w $rb2_w l $rb2_seg bar 0
-    lappend rb2_x [expr {$left + $res_ring_w / 2.0}]
-}
-set rb1_left [expr {$rb2_left + $rb2_units * ($res_ring_w + $ring_gap)}]
+set rb2_x {}
 for {set k 0} {$k < $rb1_units} {incr k} {
     set left [expr {$rb1_left + $k * ($res_ring_w + $ring_gap)}]
     place xrb1_$k rppd $left $y_cap w $rb1_w l $rb1_seg bar 0
     lappend rb1_x [expr {$left + $res_ring_w / 2.0}]
 }
-set rb_right [expr {$rb1_left + $rb1_units * ($res_ring_w + $ring_gap) - $ring_gap}]
-# Cc1 has its top plate on boost and its bottom plate on g1, where the plate load only
-# trims the Cc1 to Cgs1 divider and stays off the boost pole.
-set cc1_left [expr {$rb_right + 2.0}]
-set cc1_right [place_cap xcc1 $cc1_left $y_cap $cc1_n $cc1_uw $cc1_ul]
-set cf_top_left [expr {$cc1_right + $cf_gap}]
+set rb2_left [expr {$rb1_left + $rb1_units * ($res_ring_w + $ring_gap)}]
+for {set k 0} {$k < $rb2_units} {incr k} {
+    set left [expr {$rb2_left + $k * ($res_ring_w + $ring_gap)}]
+    place xrb2_$k rppd $left $y_cap w $rb2_w l $rb2_seg bar 0
+    lappend rb2_x [expr {$left + $res_ring_w / 2.0}]
+}
+set rb_right [expr {$rb2_left + $rb2_units * ($res_ring_w + $ring_gap) - $ring_gap}]
+
+# Cc2 has its top plate on s1 and its bottom plate on g2. The bottom plate's substrate
+# capacitance then sits beside Cgs2 in the Cc2 divider instead of on the input match.
+set cc2_left [expr {$rb_right + 2.0}]
+set cc2_right [place_cap xcc2 $cc2_left $y_cap $cc2_n $cc2_uw $cc2_ul]
+set x_g2 [expr {$cc2_left + 2.0}]
+set x_s1_cap [expr {$x_g2 + 4.0}]
+set cf_top_left [expr {$cc2_right + $cf_gap}]
 place xcf_[expr {$cf_units - 1}] cap_cmim $cf_top_left $y_cap w $unit_side l $unit_side
 
 # CHANNEL
@@ -351,17 +378,16 @@ place xcf_[expr {$cf_units - 1}] cap_cmim $cf_top_left $y_cap w $unit_side l $un
 set y_vcas -1.0
 set y_rlm -1.8
 set y_r2m -2.6
-# XCH sits under Cc1 between the boost stack and the r2m strap, and the MIM block moves down
-# to make room for it.
+# XCH sits under Cc2 left of the r2m strap, and the MIM block moves down to make room for it.
 set ch_size [expr {$ch_side + 2 * $plate_margin}]
 set ch_top [expr {$y_cap - $plate_margin - $ch_gap}]
 set ch_bottom [expr {$ch_top - $ch_size}]
 set grid_top [expr {min($y_r2m - 1.0, $ch_bottom - $plate_margin)}]
 
 # MIM BLOCK
-# Four units across from Cc2's left edge, under the row. XCC takes the corner under
-# M3's gate, and the last Cf unit sits beside Cc1 in the top row.
-set grid_left $cc2_left
+# Four units across from the cap row's left edge, under the row. XCC takes the corner under
+# M3's gate, and the last Cf unit sits beside Cc2 in the top row.
+set grid_left $cap_left
 set unit_size [expr {$unit_side + 2 * $plate_margin}]
 set unit_pitch [expr {$unit_size + $plate_margin}]
 set block {
@@ -432,10 +458,10 @@ place xch cap_cmim $ch_left $ch_bottom w $ch_side l $ch_side
 rect m5 [expr {$ch_right - 1.0}] [expr {$ch_middle - 2.0}] [expr {$strap_low + 1.5}] [expr {$ch_middle + 2.0}]
 
 # CASCODE GATE
-# XPL sits above the supply line right under Rb1's head segment, where vb1 comes down, in an
-# n-well of its own whose ring is tied to its source.
+# XPL sits above the supply line right of the vss riser, in an n-well of its own whose ring
+# is tied to its source.
 set y_vdd [expr {$rf_pad_high + 0.8}]
-set x_vb1 [lindex $rb1_x 0]
+set x_vb1 [expr {$sink_right + 7.3}]   ;# XPL centre, clear of the vss riser
 set pl_pitch [expr {$pl_l + 2 * [dict get $rules gate_to_diffcont]}]
 set ring_pl_w [expr {$pl_pitch + 2 * $strip_end + 2 * $tap_x}]
 set pl_diff_lift 0.5   ;# keeps the ring's nSD 0.3 um off the gate ends (pSD.i)
@@ -482,25 +508,34 @@ stack $x_vss $y_rlm {via1 via2 via3 via4}
 vwire m5 $x_vss $y_rlm [expr {$grid_top - 1.0}] 1.0
 
 # X, S1 AND D1 STRAPS
-set y_x $yc13
-set y_s1 [expr {$yc13 - 1.6}]
+# s1 and x are joined on Metal2 low in the row, and d1 leaves on Metal3 level with RLB's head.
+set y_s1 [expr {$diff_bottom + 0.8}]
+set y_x [expr {$y_s1 + 1.2}]
 set y_d1 [expr {min($rlb_pad_high, $diff_top - 0.6)}]
 for {set k 0} {$k <= $nf_13} {incr k} {
     set net [expr {$k % 2 == 0 ? "x" : ($k < $m1_nf ? "s1" : "d1")}]
-    via via2 [col13 $k] [set y_$net]
+    if {$net ne "s1"} { one_contact [col13 $k] [set y_$net] $diff_bottom $diff_top }
+    set x [col13 $k]
+    set y [set y_$net]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$net eq "d1"} { via via2 $x $y }
 }
-hwire m3 $y_x [col13 0] [col13 [expr {$nf_13 - 1}]]
-hwire m3 $y_s1 $x_s1 [col13 [expr {$m1_nf - 1}]]
+hwire m2 $y_x [col13 0] [col13 [expr {$nf_13 - 1}]]
+hwire m2 $y_s1 $x_s1 [col13 [expr {$m1_nf - 1}]]
 hwire m3 $y_d1 [col13 [expr {$m1_nf + 1}]] $rlb_x
 vwire m3 $rlb_x $y_d1 $rlb_pad_high
 via via2 $rlb_x $rlb_pad_high
 rect m2 [expr {$rlb_x - 0.4}] [expr {$rlb_pad_high - 0.2}] [expr {$rlb_x + 0.4}] [expr {$rlb_pad_high + 0.2}]
 
 # S1 TO CC2 TOP PLATE
-# TopMetal1 comes down from the top plate to the stack beside M1.
-stack $x_s1 $y_s1 {via3 via4}
-via via5 $x_s1 [expr {$y_s1 + 0.6}]
-vwire m6 $x_s1 [expr {$y_s1 + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
+# s1 runs on Metal4 under the cap row to Cc2, clear of the g1 and boost risers.
+stack $x_s1 $y_s1 {via2 via3}
+vwire m4 $x_s1 $y_s1 $y_s1_line
+hwire m4 $y_s1_line $x_s1 $x_s1_cap
+via via4 $x_s1_cap $y_s1_line
+via via5 $x_s1_cap [expr {$y_s1_line + 0.6}]
+vwire m6 $x_s1_cap [expr {$y_s1_line + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
 
 # VCAS
 # M3's gate strap drops straight onto XCC's top plate, and the channel line runs on under
@@ -585,11 +620,8 @@ vwire m2 $pl_drain_x $y_nmc [expr {$pl_diff_bottom + 0.2}]
 rect m2 [expr {$mc_gate_x - 0.14}] [expr {$mc_diff_top + 0.075}] [expr {$mc_gate_x + 0.14}] [expr {$mc_diff_top + 0.65}]
 
 # BOOST
-# The boost stack rises into Cc1's top plate just inside the g1 tab, to keep boost short.
-set x_g1 [expr {$cc1_left + 2.0}]
-set x_boost [expr {$x_g1 + 3.0}]
+# boost rises from R2's head straight into Cc1's top plate.
 # The drain vias get no Metal1 pad of their own, which keeps the stubs narrow.
-set y_b [expr {$m2_diff_bottom + $m2_finger / 2.0}]
 for {set k 1} {$k < $m2_nf} {incr k 2} {
     set x [col2 $k]
     rect via1 [expr {$x - 0.1}] [expr {$y_b - 0.1}] [expr {$x + 0.1}] [expr {$y_b + 0.1}]
@@ -599,11 +631,9 @@ hwire m3 $y_b [col2 1] $r2_x
 vwire m3 $r2_x $y_b $r2_pad_high
 via via2 $r2_x $r2_pad_high
 vwire m2 $r2_x $r2_pad_high $y_boost 0.4
-stack $r2_x $y_boost {via2 via3}
-hwire m4 $y_boost $r2_x $x_boost
-via via4 $x_boost $y_boost
-via via5 $x_boost [expr {$y_boost + 0.6}]
-vwire m6 $x_boost [expr {$y_boost + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
+stack $r2_x $y_boost {via2 via3 via4}
+via via5 $r2_x [expr {$y_boost + 0.6}]
+vwire m6 $r2_x [expr {$y_boost + 0.6}] [expr {$y_cap + $top_inset + 1.0}] 1.64
 
 # R2H
 hwire m2 $r2h_pad_low $r2_x $r2h_x 0.37
@@ -631,16 +661,16 @@ via via5 $x_mhr_stack [expr {$y_mhr + 0.6}]
 hwire m6 [expr {$y_mhr + 0.6}] $x_mhr_stack [expr {$ch_left + $top_inset + 1.0}] 1.64
 
 # G1
+# g1 rises from M1's gate strap into Cc1's bottom plate, and Rb1 joins the plate at its far
+# upper corner.
 set m1_gate_x [col13 [expr {$m1_nf / 2.0}]]
 rect m2 [col13 0] [expr {$diff_top + 0.12}] [col13 $m1_nf] [expr {$diff_top + 0.52}]
 via via2 $m1_gate_x [expr {$diff_top + 0.32}]
 vwire m3 $m1_gate_x [expr {$diff_top + 0.32}] $y_g1
-via via3 $m1_gate_x $y_g1
-hwire m4 $y_g1 $m1_gate_x $x_g1
-via via4 $x_g1 $y_g1
-vwire m5 $x_g1 $y_g1 [expr {$y_cap + 0.5}] 1.0
+stack $m1_gate_x $y_g1 {via3 via4}
+vwire m5 $m1_gate_x $y_g1 [expr {$y_cap + 0.5}] 1.0
 
-# Rb1 segments in series, the last one on Cc1's bottom plate beside its top end.
+# Rb1 segments in series, with both ends at the top
 set rb_pad_low [expr {$y_cap + $pad_low}]
 set rb1_pad_high [expr {$rb_pad_low + $rb1_seg + 2 * $res_pad_y}]
 for {set k 0} {$k < $rb1_units} {incr k} {
@@ -652,18 +682,20 @@ for {set k 0} {$k < $rb1_units} {incr k} {
     hwire m2 $y [lindex $rb1_x [expr {$k - 1}]] [lindex $rb1_x $k]
 }
 set rb1_start [expr {$rb1_units % 2 == 0 ? $rb1_pad_high : $rb_pad_low}]
-set x_g1_top [expr {$cc1_left - 1.0}]
-hwire m2 $rb1_pad_high [lindex $rb1_x end] $x_g1_top
+set x_g1_top [expr {$cc1_right + 1.0}]
+hwire m2 $rb1_pad_high [lindex $rb1_x 0] $x_g1_top
 stack $x_g1_top $rb1_pad_high {via2 via3 via4}
-hwire m5 $rb1_pad_high $x_g1_top [expr {$cc1_left + 0.3}] 1.0
+hwire m5 $rb1_pad_high $x_g1_top [expr {$cc1_right - 0.3}] 1.0
 
 # VB1
-# vb1 drops straight from Rb1's head, over its own segment and across g1 and boost at right
-# angles, which keeps it 2.6 um from the g2 stub beside Rb2.
+# vb1 drops from Rb1's head over its own segment and runs under Cc2 to XPL's gate.
+set x_rb1_head [lindex $rb1_x end]
 rect m2 [expr {$x_vb1 - 0.14}] [expr {$pl_gate_y - 0.1}] [expr {$x_vb1 + 0.14}] $y_pl_gate
 via via2 $x_vb1 $y_pl_gate
-vwire m3 $x_vb1 $y_pl_gate $rb1_start
-via via2 $x_vb1 $rb1_start
+vwire m3 $x_vb1 $y_pl_gate $y_vb1
+hwire m3 $y_vb1 $x_rb1_head $x_vb1
+vwire m3 $x_rb1_head $y_vb1 $rb1_start
+via via2 $x_rb1_head $rb1_start
 
 # G2
 set m2_gate_x [col2 [expr {$m2_nf / 2.0}]]
@@ -671,8 +703,7 @@ rect m2 [col2 0] [expr {$m2_diff_top + 0.12}] [col2 $m2_nf] [expr {$m2_diff_top 
 via via2 $m2_gate_x [expr {$m2_diff_top + 0.32}]
 vwire m3 $m2_gate_x [expr {$m2_diff_top + 0.32}] $y_g2
 set rb2_pad_high [expr {$rb_pad_low + $rb2_seg + 2 * $res_pad_y}]
-set x_g2 [expr {$cc2_right - 2.0}]
-hwire m3 $y_g2 $m2_gate_x [lindex $rb2_x end]
+hwire m3 $y_g2 $m2_gate_x $x_g2
 stack $x_g2 $y_g2 {via3 via4}
 vwire m5 $x_g2 $y_g2 [expr {$y_cap + 0.5}] 1.0
 for {set k 0} {$k < $rb2_units} {incr k} {
@@ -709,10 +740,10 @@ foreach x $rc_x {
 }
 
 # NET LABELS
-net_label x metal3 [col13 0] $y_x
-net_label g1 metal4 [expr {($m1_gate_x + $x_g1) / 2.0}] $y_g1
+net_label x metal2 [col13 0] $y_x
+net_label g1 metal3 $m1_gate_x [expr {$y_g1 - 1.0}]
 net_label g2 metal3 [expr {($m2_gate_x + $x_g2) / 2.0}] $y_g2
-net_label boost metal4 [expr {($r2_x + $x_boost) / 2.0}] $y_boost
+net_label boost metal2 $r2_x [expr {$y_boost - 1.0}]
 net_label vcas metal3 [expr {($m3_gate_x + $rlb_x) / 2.0}] $y_vcas
 net_label rlm metal3 [expr {($rlb_x + $r2_x) / 2.0}] $y_rlm
 net_label r2h metal2 [expr {($r2h_x + $srh_drain_x) / 2.0}] $r2h_pad_high
@@ -720,9 +751,9 @@ net_label r2m metal3 [expr {($rf_x + $x_r2m) / 2.0}] $y_r2m
 net_label nmc metal3 [expr {($rf_x + $pl_source_x) / 2.0}] $y_nmc
 
 # PORTS
-port_label s1 1 metal3 $x_s1 $y_s1
+port_label s1 1 metal2 $x_s1 $y_s1
 port_label d1 2 metal3 $rlb_x $y_d1
-port_label vb1 3 metal2 [lindex $rb1_x 0] $rb1_start
+port_label vb1 3 metal2 $x_rb1_head $rb1_start
 port_label vb2 4 metal2 [lindex $rb2_x 0] $rb2_start
 port_label vtail 5 metal2 $mc_gate_x [expr {$mc_diff_top + 0.22}]
 port_label mhr 6 metal3 [expr {($x_mhr_out + $x_mhr_stack) / 2.0}] $y_mhr

@@ -1,16 +1,18 @@
 # DEVICE SIZES
 # These follow cells/out_buf.spice, in um. MOS widths are per finger.
-set mf_w 6.0
+set mf_w 9.0
 set mf_l 0.13
 set ms_w 6.0
 set ms_l 1.0
-set nf 6
+set mf_nf 4
+set ms_nf 6
 set rb3_w 0.5
 set rb3_l 48.0
 set rb3_units 2
 set rd_w 2.0
 set rd_l 0.5
-set cc3_side 18.0
+set cc3_w 24.5
+set cc3_l 18.0
 set cd_side 29.0
 
 # Fixed seed so the generated cell names repeat from run to run
@@ -118,8 +120,8 @@ proc port_label {name index layer x y} {
 # Offsets from a device centre, in um, as the kit's generators draw these sizes.
 set plate_margin 0.6   ;# cap_cmim bottom plate beyond the MIM
 set top_inset 0.8      ;# cap_cmim top plate inside the bottom plate edge
-set mf_gate 3.125      ;# XMF gate strap, contacts on top only
-set mf_edge 1.68       ;# XMF diffusion edge
+set mf_gate [expr {$mf_w / 2.0 + 0.125}]      ;# XMF gate strap, contacts on top only
+set mf_edge [expr {($mf_nf * ($mf_l + 0.38) + 0.3) / 2.0}]   ;# XMF diffusion edge
 set ms_gate 3.22       ;# XMS gate strap, contacts at both ends
 set ms_ring 4.65       ;# XMS ring side, centre line
 set ms_ring_out 4.8    ;# XMS ring side, outer edge
@@ -129,16 +131,17 @@ set rd_head 0.49       ;# RD contact pad
 # FLOORPLAN
 # The drain filter units stand side by side at the west, Cc3 at the east with the devices
 # under it, and Rb3 beside Cc3. Cc3 keeps 3 um from XCDB, because their top plates face
-# each other in 2 um thick TopMetal1 and every fF on d1 lowers its pole.
+# each other in 2 um thick TopMetal1 and Cc3's top plate is gf.
 set cd_size [expr {$cd_side + 2 * $plate_margin}]
-set cc3_size [expr {$cc3_side + 2 * $plate_margin}]
+set cc3_width [expr {$cc3_w + 2 * $plate_margin}]
+set cc3_height [expr {$cc3_l + 2 * $plate_margin}]
 set cda_x [expr {$cd_size / 2.0}]
 set cdb_x [expr {$cda_x + $cd_size + $plate_margin}]
 set cd_y [expr {$cd_size / 2.0}]
 set cc3_left [expr {$cdb_x + $cd_size / 2.0 + 3.0}]
-set cc3_x [expr {$cc3_left + $cc3_size / 2.0}]
-set cc3_y [expr {$cd_size - $cc3_size / 2.0}]
-set cc3_bottom [expr {$cd_size - $cc3_size}]
+set cc3_x [expr {$cc3_left + $cc3_width / 2.0}]
+set cc3_y [expr {$cd_size - $cc3_height / 2.0}]
+set cc3_bottom [expr {$cd_size - $cc3_height}]
 
 set y_row 4.5          ;# device centres
 set x_rd [expr {$cc3_left + 1.0}]
@@ -150,7 +153,7 @@ set y_rd [expr {$y_dbuf - $rd_head}]   ;# RD's upper head on the dbuf line
 
 set rb3_pitch 1.2
 set rb3_seg [expr {$rb3_l / $rb3_units}]
-set rb3_x0 [expr {$cc3_left + $cc3_size + 1.6}]
+set rb3_x0 [expr {$cc3_left + $cc3_width + 0.8}]   ;# TopVia1 pad 0.3 um off the d1 plate
 set rb3_bottom 4.5     ;# bottom of each body
 set rb3_low [expr {$rb3_bottom - 0.24}]
 set rb3_high [expr {$rb3_bottom + $rb3_seg + 0.24}]
@@ -165,7 +168,7 @@ set edge_top [expr {$ring_top - 0.15}]
 # CAPACITORS
 device xcda cap_cmim $cda_x $cd_y w $cd_side l $cd_side
 device xcdb cap_cmim $cdb_x $cd_y w $cd_side l $cd_side
-device xcc3 cap_cmim $cc3_x $cc3_y w $cc3_side l $cc3_side
+device xcc3 cap_cmim $cc3_x $cc3_y w $cc3_w l $cc3_l
 
 set gap [expr {$cda_x + $cd_size / 2.0 + $plate_margin / 2.0}]
 rect m5 [expr {$gap - 1.0}] [expr {$cd_y - 2.0}] [expr {$gap + 1.0}] [expr {$cd_y + 2.0}]
@@ -177,9 +180,9 @@ rect m6 [expr {$gap - 2.0}] [expr {$cd_y - 2.0}] [expr {$gap + 2.0}] [expr {$cd_
 # contacts (pSD.j), and the rings of XMS and of the block tie its body. The strips of both
 # devices rise to Metal2 only where they are tapped, which keeps the coupling between
 # neighbouring strips off rf_out.
-device xmf sg13_lv_nmos $x_mf $y_row w $mf_w l $mf_l nf $nf guard 0 conn_gates 1 topc 1 botc 0 \
+device xmf sg13_lv_nmos $x_mf $y_row w $mf_w l $mf_l nf $mf_nf guard 0 conn_gates 1 topc 1 botc 0 \
     viasrc 0 viadrn 0
-device xms sg13_lv_nmos $x_ms $y_row w $ms_w l $ms_l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0
+device xms sg13_lv_nmos $x_ms $y_row w $ms_w l $ms_l nf $ms_nf guard 1 conn_gates 1 viasrc 0 viadrn 0
 
 # RESISTORS
 device xrd rppd $x_rd $y_rd w $rd_w l $rd_l guard 0 bar 0
@@ -193,16 +196,18 @@ set rb3_last $rb3_x([expr {$rb3_units - 1}])
 tap_ring $ring_left $ring_bottom $ring_right $ring_top
 
 # GF
-# The gate strap rises straight into Cc3's bottom plate, and Rb3's upper head joins the
-# plate's east edge.
+# gf is Cc3's top plate, so that the bottom plate and its substrate capacitance sit on d1. The
+# gate strap climbs to TopMetal1 just south of Cc3 and runs straight into the top plate, and
+# Rb3's upper head joins the plate's east edge on TopMetal1.
 set y_gate_mf [expr {$y_row + $mf_gate}]
-gate_strap $x_mf $y_gate_mf $mf_l $nf
-stack $x_mf $y_gate_mf {via2 via3 via4}
-vwire m5 $x_mf $y_gate_mf [expr {$cc3_bottom + 0.5}] 1.0
+set cc3_top_inner [expr {$cc3_bottom + $top_inset}]
+gate_strap $x_mf $y_gate_mf $mf_l $mf_nf
+stack $x_mf $y_gate_mf {via2 via3 via4 via5}
+vwire m6 $x_mf $y_gate_mf [expr {$cc3_top_inner + 1.0}] 1.64
 
 rect m2 [expr {$rb3_x0 - 0.2}] [expr {$rb3_high - 0.185}] [expr {$rb3_x0 + 0.2}] [expr {$rb3_high + 0.185}]
-stack $rb3_x0 $rb3_high {via2 via3 via4}
-hwire m5 $rb3_high [expr {$cc3_left + $cc3_size - 0.5}] $rb3_x0 1.0
+stack $rb3_x0 $rb3_high {via2 via3 via4 via5}
+hwire m6 $rb3_high [expr {$cc3_left + $cc3_width - $top_inset - 1.0}] $rb3_x0 1.64
 
 # RB3
 # Segments are joined at their lower heads, and vbuf leaves the last upper head northwards.
@@ -212,17 +217,13 @@ for {set k 1} {$k < $rb3_units} {incr k} {
 }
 vwire m2 $rb3_last $rb3_high $edge_top
 
-# D1
-# The top plate of Cc3 leaves northwards on TopMetal1.
-vwire m6 $cc3_x [expr {$cc3_y + $cc3_size / 2.0 - $top_inset - 1.0}] [expr {$ring_top - 0.82}] 1.64
-
 # DBUF
 # XMF's drains and RD's upper head share one Metal3 line, which climbs to TopMetal1 west of
 # the devices and runs into XCDB's top plate.
 set x_dbuf_stack [expr {$cdb_x + $cd_size / 2.0 + 0.9}]
-for {set k 1} {$k < $nf} {incr k 2} { stack [column $x_mf $mf_l $nf $k] $y_dbuf {via1 via2} }
+for {set k 1} {$k < $mf_nf} {incr k 2} { stack [column $x_mf $mf_l $mf_nf $k] $y_dbuf {via1 via2} }
 via via2 $x_rd $y_dbuf
-hwire m3 $y_dbuf $x_dbuf_stack [column $x_mf $mf_l $nf [expr {$nf - 1}]]
+hwire m3 $y_dbuf $x_dbuf_stack [column $x_mf $mf_l $mf_nf [expr {$mf_nf - 1}]]
 stack $x_dbuf_stack $y_dbuf {via3 via4 via5}
 hwire m6 $y_dbuf [expr {$cdb_x + $cd_size / 2.0 - $top_inset - 1.2}] $x_dbuf_stack 1.64
 
@@ -233,15 +234,15 @@ vwire m2 $x_rd $y_rd_low $edge_bottom
 # RF_OUT
 # XMF's sources and XMS's drains share one Metal3 line, which drops to the south edge
 # between the two devices.
-for {set k 0} {$k <= $nf} {incr k 2} { stack [column $x_mf $mf_l $nf $k] $y_out {via1 via2} }
-for {set k 1} {$k < $nf} {incr k 2} { stack [column $x_ms $ms_l $nf $k] $y_out {via1 via2} }
-hwire m3 $y_out [column $x_mf $mf_l $nf 0] [column $x_ms $ms_l $nf [expr {$nf - 1}]]
+for {set k 0} {$k <= $mf_nf} {incr k 2} { stack [column $x_mf $mf_l $mf_nf $k] $y_out {via1 via2} }
+for {set k 1} {$k < $ms_nf} {incr k 2} { stack [column $x_ms $ms_l $ms_nf $k] $y_out {via1 via2} }
+hwire m3 $y_out [column $x_mf $mf_l $mf_nf 0] [column $x_ms $ms_l $ms_nf [expr {$ms_nf - 1}]]
 set x_out [expr {($x_mf + $mf_edge + $x_ms - $ms_ring_out) / 2.0}]
 vwire m3 $x_out $y_out $edge_bottom
 
 # VSINK
 set y_gate_ms [expr {$y_row - $ms_gate}]
-gate_strap $x_ms $y_gate_ms $ms_l $nf
+gate_strap $x_ms $y_gate_ms $ms_l $ms_nf
 vwire m2 $x_ms $y_gate_ms $edge_bottom
 
 # VSS
@@ -250,10 +251,10 @@ vwire m2 $x_ms $y_gate_ms $edge_bottom
 # XMS's ring joins the outer ring, and the filter units' bottom plates come down to the
 # ring at its west and south sides.
 set x_ms_ring [expr {$x_ms + $ms_ring}]
-for {set k 0} {$k < $nf} {incr k 2} { stack [column $x_ms $ms_l $nf $k] $y_dbuf {via1 via2} }
-hwire m3 $y_dbuf [column $x_ms $ms_l $nf 0] $x_ms_ring
+for {set k 0} {$k < $ms_nf} {incr k 2} { stack [column $x_ms $ms_l $ms_nf $k] $y_dbuf {via1 via2} }
+hwire m3 $y_dbuf [column $x_ms $ms_l $ms_nf 0] $x_ms_ring
 stack $x_ms_ring $y_dbuf {via1 via2}
-rect m1 [column $x_ms $ms_l $nf $nf] [expr {$y_row - 1.0}] $x_ms_ring [expr {$y_row + 1.0}]
+rect m1 [column $x_ms $ms_l $ms_nf $ms_nf] [expr {$y_row - 1.0}] $x_ms_ring [expr {$y_row + 1.0}]
 foreach x [list [expr {$x_ms - 2.0}] [expr {$x_ms + 2.0}]] {
     rect m1 [expr {$x - 0.2}] [expr {$ring_bottom + 0.1}] [expr {$x + 0.2}] [expr {$y_row - $ms_ring_low}]
 }
@@ -275,11 +276,12 @@ set hints [list \
     [expr {$rb3_last + $rb3_w / 2.0 + 0.3}] [expr {$rb3_bottom + $rb3_seg + 0.73}]]
 
 # NET LABELS
-net_label gf metal5 $x_mf [expr {($y_gate_mf + $cc3_bottom) / 2.0}]
+net_label gf metal6 $x_mf [expr {($y_gate_mf + $cc3_bottom) / 2.0}]
 net_label dbuf metal3 [expr {($x_dbuf_stack + $x_rd) / 2.0}] $y_dbuf
 
 # PORTS
-port_label d1 1 metal6 $cc3_x [expr {$ring_top - 0.82}]
+# d1 is taken on Cc3's bottom plate at its north edge, so it has no wire of its own.
+port_label d1 1 metal5 $cc3_x [expr {$cd_size - 0.3}]
 port_label rf_out 2 metal3 $x_out $edge_bottom
 port_label vbuf 3 metal2 $rb3_last $edge_top
 port_label vsink 4 metal2 $x_ms $edge_bottom

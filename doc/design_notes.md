@@ -506,6 +506,64 @@ drop to 30 mV at the 0.2 mA of bias_ref's iddr limit, where it reads 25.8 mV at 
 row leaves little margin there. vbuf follows vddr at 0.83 V/V, so 30 mV lowers rf_out's DC by
 about 25 mV.
 
+## Layout pass: the core redrawn for capacitance
+
+The first drawn core lost 2.09 dB of gain at tt and 2.38 dB at ss_cold against its schematic
+(layout-loss record of 3977c9b). lna_core was redrawn against the cost per 10 fF of each node:
+
+- Cc1 now stands over M1, M2 and R2. g1 rises about 6 um from M1's gate strap into Cc1's
+  bottom plate, and boost rises straight from R2's head into the top plate. s1 and vb1 take
+  the long routes instead, because their wiring costs far less gain.
+- M1 and M3 are flattened, and every x and d1 strip is cut back to one contact at its strap.
+  M2's drain strips keep a single contact each. Full Metal1 and Metal2 strips side by side had
+  put about 2 fF a finger between d1, x and s1.
+- M1 and M3 stay two devices joined by a short x strap (1.4 fF), not one stacked device, so x
+  stays one net and the schematic, the headroom bench and the model are unchanged.
+
+On the extracted core with the old out_buf, the gain rose from 16.00 to 16.39 dB at tt and
+from 13.79 to 14.26 dB at ss_cold, S11 at ss_cold fell from -12.81 to -13.85 dB and NF at ss_hot
+from 6.98 to 6.87 dB (ac, sparam and noise benches, signoff sim, every block extracted).
+Removing each node's extracted capacitance in turn then gave back 0.31 dB (g1), 0.23 dB (boost),
+0.09 dB (g2), 0.07 dB (d1), 0.03 dB (s1) and 0.02 dB (x) at tt, so g1 and boost, whose
+capacitance is mostly Cc1's plates, are what is left. Cc1 at 0.8 pF (18.00 and 16.09 dB on the
+schematic at tt and ss_cold) and at 1.33 pF (18.17 and 16.24 dB) were both under 1 pF, which
+stays.
+
+Two traps on the way. A core built by a side build left a stale GDS under build/layout, which
+extracted the old drawing until `make layout` ran again. The transistor generator will not
+draw a diffusion strip with under 20% contact coverage, so a strip is cut back to one contact
+by flattening the device and erasing its Metal1, not by a generator option.
+
+## Layout pass: Cc3 and the follower
+
+In out_buf, Cc3 was turned over so that its bottom plate sits on d1 and its top plate on gf,
+and enlarged from 0.49 to 0.66 pF (24.5 by 18 um) where its divider gain and its plate cost
+balance. The follower has 4 fingers of 9 um instead of 6 of 6 um, for a shorter gate strap.
+The block's gain rose by 0.13 dB at tt and 0.11 dB at ss_cold extracted (0.13 and 0.12 dB on
+the schematic), with the buffer at -2.96 dB at tt, -2.97 dB at ss_cold and -2.90 dB at ff_hot,
+and the sink keeps 105.7 mV over its knee at ss_hot. The area grew from 2,857 to 3,041 um².
+
+- Turning the plate over alone gained only 0.007 dB, because Magic splits about 4.8 fF to the
+  substrate under the bottom plate and still about 1.9 fF of fringe from the top plate.
+- Rb3 folded next to the plate lost 0.015 dB and was not kept, nor was a wider plate on d1.
+
+## Layout pass: the loss that stays
+
+After the redraw the loss is 1.69 dB at tt and 1.92 dB at ss_cold, against the 1.5 dB that the
+plan holds it to and the 1 dB aim (layout-loss record). The plates of Cc1 and Cc3 take 0.72 and
+0.83 dB of it. Removing the capacitance of every signal net of the extracted cells (d1, g1,
+boost, g2, s1, x, gf and rf_out) still leaves 17.86 dB at tt and 15.90 dB at ss_cold against
+18.22 and 16.29 dB on the schematics (ac bench on hand-edited copies of the extracted netlist).
+About 0.1 dB of that rest comes from the reference resistor. bias_ref draws Rref as two rppd
+and ten rsil segments, whose contact heads add 232 ohm to its 12.85 kohm, so the extracted
+supply current is 1.780 mA against 1.805 mA on the schematic (op point at tt, both netlists)
+and every gm is about 1% lower. The wiring on the signal nets therefore costs about 0.6 dB at
+tt, and no further redraw of these two blocks reaches 1.5 dB at ss_cold, which needs 0.42 dB
+more. Three attempts are recorded above: the core redrawn, Cc3 turned over and resized, and
+Cc1 at two other sizes, besides moving Cc1's plate to boost (0.04 dB, plan review P7). Only
+another coupling scheme for M1's gate moves the plates' share, and a DC-coupled gate would
+take s1 and the tail's headroom down with boost's level.
+
 ## Open items
 
 - Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
