@@ -115,8 +115,8 @@ LARGESIGNAL_JOBS ?= 1
 largesignal: $(VENV)/.done layout
 	python tools/largesignal.py -j $(LARGESIGNAL_JOBS)
 
-# 200 fixed-seed samples of ac, sparam and idd at tt and of ac and sparam at ss_cold, and 20 of
-# two_tone at ss_cold.
+# 200 fixed-seed samples of ac, sparam and idd at tt and of ac and sparam at ss_cold, the latter
+# drawn twice with two seeds, and 20 of two_tone at ss_cold.
 mc: $(VENV)/.done layout
 	python tools/records.py mc --samples 200 --tone-samples 20
 

@@ -8,7 +8,7 @@ XPC pdc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XNC pdc en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XPC
 
 * HEADER
-XHD vddr pdh vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 9 mV drop at ss_cold on bias_ref's 74 uA, 26 mV at 0.2 mA
+XHD vddr pdh vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 29 mV drop at ss_hot in the high mode, where bias_ref draws near 0.3 mA with its wider M2 replica; four fingers dropped 43 mV
 
 * CLAMPS
 XC1 vb1 pdc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the lines carry no DC current, so 1 um is ample

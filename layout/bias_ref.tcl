@@ -2,15 +2,15 @@
 # Keep these equal to the .param lines of cells/bias_ref.spice, and the resistor lengths
 # below equal to the schematic's, or LVS fails on the sizes.
 set wunit 8.0
-set n_boost 5.7
-set n_tail 3.3
+set n_boost 10.5
+set n_tail 4.78
 set n_sink 1.8
-set n_boost_medium 10
-set n_tail_medium 0.35
+set n_boost_medium 17.4
+set n_tail_medium 0.55
 set n_sink_medium 1.2
 set n_buf_medium 1.8
-set n_boost_high 6
-set n_sink_high 0.9
+set n_boost_high 10.4
+set n_sink_high 0.75
 set n_buf_high 2.7
 
 # A script error must not leave an older GDS behind for make to find.
@@ -127,7 +127,7 @@ proc port_label {name index layer x y} {
 }
 
 # FLOORPLAN
-set east 114.2                          ;# port edge
+set east 130.8                          ;# port edge
 set track(vss) 30.2                     ;# channel above the resistors
 set track(nr) 30.8
 set track(vddr) 31.4
@@ -145,9 +145,10 @@ set trunk(vss_e) 64.6
 
 # NMOS ARRAY
 # XNA sits in the middle of its eight XNB units, with a ring of dummies around them.
-set ax 16.0
+set lnb 0.75                            ;# gate length of XNA and XNB
+set ax 13.0
 set ay 38.0
-set px 2.4
+set px [expr {2 * $lnb + 1.9}]
 set py 5.6
 set number 1
 set nb_centres {}
@@ -164,26 +165,26 @@ for {set row 0} {$row < 5} {incr row} {
         }
         set name [expr {$role eq "dummy" ? "xdm${row}${col}" : ($role eq "na" ? "xna" : "xnb$number")}]
         if {$role eq "nb"} { incr number }
-        mos $name sg13_lv_nmos $x $y 4 0.25 2 guard 0
-        set left [column $x 0.25 2 0]
-        set right [column $x 0.25 2 2]
+        mos $name sg13_lv_nmos $x $y 4 $lnb 2 guard 0
+        set left [column $x $lnb 2 0]
+        set right [column $x $lnb 2 2]
         switch $role {
             dummy {
-                foreach k {0 1 2} { via via2 [column $x 0.25 2 $k] [expr {$y - 1.3}] }
-                gate_strap $x [expr {$y - 2.22}] 0.25 2
+                foreach k {0 1 2} { via via2 [column $x $lnb 2 $k] [expr {$y - 1.3}] }
+                gate_strap $x [expr {$y - 2.22}] $lnb 2
                 via via2 $x [expr {$y - 2.22}]
             }
             na {
                 via via2 $x [expr {$y + 0.45}]
                 via via2 $left [expr {$y - 1.3}]
                 via via2 $right [expr {$y - 1.3}]
-                gate_strap $x [expr {$y + 2.22}] 0.25 2
+                gate_strap $x [expr {$y + 2.22}] $lnb 2
                 via via2 $x [expr {$y + 2.22}]
             }
             nb {
                 via via2 $x [expr {$y + 1.3}]
                 lappend nb_centres $x $y
-                gate_strap $x [expr {$y + 2.22}] 0.25 2
+                gate_strap $x [expr {$y + 2.22}] $lnb 2
                 via via2 $x [expr {$y + 2.22}]
             }
         }
@@ -194,12 +195,12 @@ for {set row 0} {$row < 5} {incr row} {
 set units [expr {[llength $nb_centres] / 2}]
 for {set k 0} {$k < $units} {incr k} {
     lassign [lrange $nb_centres [expr {2 * $k}] [expr {2 * $k + 1}]] x y
-    via via2 [column $x 0.25 2 0] [expr {$y - 0.45}]
-    via via2 [column $x 0.25 2 2] [expr {$y - 0.45}]
+    via via2 [column $x $lnb 2 0] [expr {$y - 0.45}]
+    via via2 [column $x $lnb 2 2] [expr {$y - 0.45}]
 }
 
 # ARRAY LINES
-set first [column $ax 0.25 2 0]
+set first [column $ax $lnb 2 0]
 for {set row 0} {$row < 5} {incr row} {
     set y [expr {$ay + $row * $py}]
     hwire m3 [expr {$y - 1.3}] $first $trunk(vss)
@@ -208,8 +209,8 @@ for {set row 0} {$row < 5} {incr row} {
     via via3 $trunk(vss) [expr {$y - 2.22}]
     if {$row == 0 || $row == 4} { continue }
     set inner [expr {$ax + $px}]
-    hwire m3 [expr {$y + 1.3}] [column $inner 0.25 2 0] $trunk(vp)
-    hwire m3 [expr {$y - 0.45}] [column $inner 0.25 2 0] $trunk(nr)
+    hwire m3 [expr {$y + 1.3}] [column $inner $lnb 2 0] $trunk(vp)
+    hwire m3 [expr {$y - 0.45}] [column $inner $lnb 2 0] $trunk(nr)
     hwire m3 [expr {$y + 2.22}] $inner $trunk(na)
     via via3 $trunk(vp) [expr {$y + 1.3}]
     via via3 $trunk(nr) [expr {$y - 0.45}]
@@ -219,8 +220,8 @@ set y [expr {$ay + 2 * $py}]
 hwire m3 [expr {$y + 0.45}] [expr {$ax + 2 * $px}] $trunk(na)
 via via3 $trunk(na) [expr {$y + 0.45}]
 
-set ring_left [expr {$ax - 1.38}]
-set ring_right [expr {$ax + 4 * $px + 1.38}]
+set ring_left [expr {$ax - $px / 2 - 0.18}]
+set ring_right [expr {$ax + 4.5 * $px + 0.18}]
 set ring_bottom [expr {$ay - 2.97}]
 set ring_top [expr {$ay + 4 * $py + 2.97}]
 tap_ring $ring_left $ring_bottom $ring_right $ring_top
@@ -231,15 +232,15 @@ stack [expr {$ring_right - 0.15}] [expr {$ay - 1.3}] {via1 via2}
 set yp 66.6
 set w_pab 4.0
 set w_pb2 [expr {round($n_boost * $wunit / 8 * 100) / 100.0}]
-set w_pt [expr {round($n_tail * $wunit / 2 * 100) / 100.0}]
+set w_pt [expr {round($n_tail * $wunit / 4 * 100) / 100.0}]
 set w_ps [expr {round($n_sink * $wunit / 2 * 100) / 100.0}]
 set x_pab 29.0
 set x_pb2 40.5
-set x_pt 50.5
-set x_ps 56.0
+set x_pt 51.9
+set x_ps 58.8
 mos xpab sg13_lv_pmos $x_pab [expr {$yp + $w_pab / 2}] $w_pab 1 4 guard 1
 mos xpb2 sg13_lv_pmos $x_pb2 [expr {$yp + $w_pb2 / 2}] $w_pb2 1 8 guard 1
-mos xpt sg13_lv_pmos $x_pt [expr {$yp + $w_pt / 2}] $w_pt 1 2 guard 1
+mos xpt sg13_lv_pmos $x_pt [expr {$yp + $w_pt / 2}] $w_pt 1 4 guard 1
 mos xps sg13_lv_pmos $x_ps [expr {$yp + $w_ps / 2}] $w_ps 1 2 guard 1
 set w_max [expr {max($w_pab, $w_pb2, $w_pt, $w_ps)}]
 
@@ -251,7 +252,7 @@ hwire m2 $gate_y [column $x_pab 1 4 0] [column $x_ps 1 2 2] 0.29
 # Sources to vddr
 # The mirror outputs keep their drains on the inner columns, as the schematic's ad and pd assume.
 foreach k {1 3} { via via2 [column $x_pab 1 4 $k] $source_y }
-foreach {x nf} [list $x_pb2 8 $x_pt 2 $x_ps 2] {
+foreach {x nf} [list $x_pb2 8 $x_pt 4 $x_ps 2] {
     for {set k 0} {$k <= $nf} {incr k 2} { via via2 [column $x 1 $nf $k] $source_y }
 }
 
@@ -270,9 +271,9 @@ stack $trunk(vp) $gate_y {via2 via3}
 vwire m4 $trunk(vp) $vp_y [expr {$ay + $py + 1.3}]
 
 set out(vb2) 47.2
-set out(vtail) 52.6
-set out(vsink) 58.6
-foreach {net x nf} [list vb2 $x_pb2 8 vtail $x_pt 2 vsink $x_ps 2] {
+set out(vtail) 55.4
+set out(vsink) 61.4
+foreach {net x nf} [list vb2 $x_pb2 8 vtail $x_pt 4 vsink $x_ps 2] {
     for {set k 1} {$k < $nf} {incr k 2} { via via2 [column $x 1 $nf $k] $drain_y }
     hwire m3 $drain_y [column $x 1 $nf 1] $out($net)
     via via3 $out($net) $drain_y
@@ -337,7 +338,7 @@ foreach side {-1 1} {
 }
 rect m2 [expr {$si_right - 0.1}] [expr {$y_si - 0.145}] [expr {$si_right + 0.81}] [expr {$y_si + 0.145}]
 via via2 [expr {$si_right + 0.66}] $y_si
-hwire m3 $y_si [expr {$si_right + 0.66}] [column [expr {$ax + $px}] 0.25 2 0]
+hwire m3 $y_si [expr {$si_right + 0.66}] [column [expr {$ax + $px}] $lnb 2 0]
 rect m2 [expr {$si_left - 0.81}] [expr {$y_si - 0.145}] [expr {$si_left + 0.1}] [expr {$y_si + 0.145}]
 via via2 [expr {$si_left - 0.66}] $y_si
 hwire m3 $y_si [expr {$si_left - 0.66}] $trunk(vss_w)
@@ -371,10 +372,10 @@ set rb 3.0                              ;# bottom of every body
 # The rsil group keeps its own EXTBlock 0.31 um clear of the rppd hints and of pSD. A merged
 # EXTBlock would put the rsil contacts under the rppd contact rule (Rppd.c) and fail it.
 set resistors {
-    xrref rppd 36 1 2 2.0 0.3
+    xrref rppd 38 1 2 2.0 0.3
     xrsil rsil 261 0.5 10 0.7 0.7
-    xtop1 rppd 25 0.5 1 1.4 0.3
-    xbot1 rppd 25 0.5 1 1.4 0.3
+    xtop1 rppd 50 0.5 3 1.4 0.3
+    xbot1 rppd 50 0.5 3 1.4 0.3
     xtopf rppd 32.7 0.5 2 1.2 0.3
     xbotf rppd 156 0.5 6 1.2 0.3
 }
@@ -422,13 +423,16 @@ hwire m2 [head xrsil top] $last(xrref) $seg(xrsil,0) 0.37
 tap_up $last(xrsil) [head xrsil top] vss
 
 # XTOP1 and XBOT1: vddr to vb1 to nd1
-strap $seg(xtop1,0) $seg(xbot1,0) [head xtop1 bottom] 0.5
+# The two chains end at their last segments' bottoms, which Metal3 joins below the row.
 tap_up $seg(xtop1,0) [head xtop1 top] vddr
 tap_up $seg(xbot1,0) [head xbot1 top] nd1
-set vb1_x [expr {($seg(xtop1,0) + $seg(xbot1,0)) / 2.0}]
-via via2 $vb1_x [head xtop1 bottom]
-vwire m3 $vb1_x [head xtop1 bottom] 1.5
-hwire m3 1.5 $vb1_x $east
+foreach name {xtop1 xbot1} {
+    set y [head $name bottom]
+    rect m2 [expr {$last($name) - 0.3}] [expr {$y - 0.185}] [expr {$last($name) + 0.3}] [expr {$y + 0.185}]
+    via via2 $last($name) $y
+    vwire m3 $last($name) $y 1.5
+}
+hwire m3 1.5 $last(xtop1) $east
 
 # XTOPF and XBOTF: vddr to vbuf to ndf
 tap_up $seg(xtopf,0) [head xtopf top] vddr
@@ -482,20 +486,74 @@ proc replica {name x y w l nf} {
     return [list $gate [column $x $l $nf [lindex $sources 0]] [expr {$y - $rise}]]
 }
 
-set x_rep 62.0
-foreach {name y w l nf net} [list xr2 57.0 4 0.13 2 vb2 xrt 50.5 2 0.5 2 vtail xrs 45.0 1 1 1 vsink] {
-    lassign [replica $name $x_rep $y $w $l $nf] gate source low
-    set level($net) $gate
-    hwire m3 $gate $out($net) $east
-    via via3 $out($net) $gate
-    vwire m4 $out($net) $gate $drain_y
-    hwire m3 $low $source $trunk(vss_e)
+# A replica row repeats single fingers of the device that it sets, each with its own diffusion,
+# and ends in a dummy finger on each side, all inside one tap ring. Dummies have every terminal
+# on vss. The row's gate line runs on Metal3 at the top of the row.
+proc replica_row {units x y w l} {
+    global trunk
+    set pitch [expr {$l + 1.52}]
+    set gate [expr {$y + $w / 2.0 + 0.22}]
+    set foot [expr {$y - $w / 2.0 - 0.22}]
+    set rise [expr {$w >= 4 ? 1.0 : ($w >= 2 ? 0.4 : 0.2)}]
+    set low [expr {$y - $rise}]
+    set k 0
+    foreach name $units {
+        set xu [expr {$x + $k * $pitch}]
+        set drain [column $xu $l 1 0]
+        set source [column $xu $l 1 1]
+        mos $name sg13_lv_nmos $xu $y $w $l 1 guard 0
+        gate_pad $xu $gate
+        gate_pad $xu $foot
+        if {[string match *_dummy* $name]} {
+            via via2 $drain $low
+            via via2 $xu $foot
+            vwire m3 $xu $foot $low
+        } else {
+            via via2 $xu $gate
+            via via2 $drain [expr {$y + $rise}]
+            rect m3 [expr {$drain - 0.145}] [expr {$y + $rise - 0.145}] [expr {$xu + 0.145}] [expr {$gate + 0.145}]
+        }
+        via via2 $source $low
+        incr k
+    }
+    set last [expr {$x + ($k - 1) * $pitch}]
+    set margin [expr {($l + 0.38) / 2.0 + 0.75}]
+    set left [expr {$x - $margin}]
+    tap_ring $left [expr {$foot - 0.75}] [expr {$last + $margin}] [expr {$gate + 0.75}]
+    stack [expr {$left + 0.15}] $low {via1 via2}
+    hwire m3 $low [expr {$left + 0.15}] [column $last $l 1 1]
     via via3 $trunk(vss_e) $low
+    return $gate
+}
+
+# Rows from the top: M2 fingers, tail units, sink.
+set x_rep 64.0
+set level(vb2) [replica_row {xr2_dummy_l xr2a xr2b xr2_dummy_r} $x_rep 53.17 6.22 0.13]
+set level(vtail) [replica_row {xrt_dummy_l xrt1 xrt2 xrt3 xrt_dummy_r} $x_rep 46.53 2 0.5]
+lassign [replica xrs [expr {$x_rep - 1.5}] 38.53 1 1 1] level(vsink) source low
+hwire m3 $low $source $trunk(vss_e)
+via via3 $trunk(vss_e) $low
+foreach net {vb2 vtail vsink} {
+    hwire m3 $level($net) $out($net) $east
+    via via3 $out($net) $level($net)
+    vwire m4 $out($net) $level($net) $drain_y
 }
 vwire m4 $trunk(vss_e) $track(vss) 56.0
 
-lassign [replica xr1 56.0 [expr {$track(nd1) - 1.22}] 2 0.13 1] gate source low
-hwire m3 $track(nd1) $seg(xbot1,0) 56.0
+# XR1 is too short for the drain tap of replica, so its gate is tapped above the drain column.
+set x_r1 56.0
+set y_r1 [expr {$track(nd1) - 0.72}]
+mos xr1 sg13_lv_nmos $x_r1 $y_r1 1 0.13 1 guard 1
+gate_pad $x_r1 $track(nd1)
+gate_pad $x_r1 [expr {$y_r1 - 0.72}]
+set r1_drain [column $x_r1 0.13 1 0]
+set r1_source [column $x_r1 0.13 1 1]
+via via2 $r1_drain $track(nd1)
+via via2 $r1_drain [expr {$y_r1 + 0.2}]
+vwire m3 $r1_drain [expr {$y_r1 + 0.2}] $track(nd1)
+via via2 $r1_source [expr {$y_r1 - 0.2}]
+vwire m3 $r1_source [expr {$y_r1 - 0.2}] $track(vss)
+hwire m3 $track(nd1) $seg(xbot1,0) $r1_drain
 lassign [replica xrf 59.5 [expr {$track(ndf) - 1.22}] 2 0.13 1] gate source low
 hwire m3 $track(ndf) $last(xbotf) 59.5
 vwire m3 $source $low $track(vss)
@@ -506,8 +564,8 @@ hwire m3 $track(vbuf) $last(xtopf) $east
 # group's switch sits under it. Metal4 drops take the group's drains to the switch, and the
 # switch's drains to the line that it feeds.
 set mode_units [list \
-    xpbm $n_boost_medium 8 xsbm 4 2 vb2 mmb \
-    xpbh $n_boost_high 8 xsbh 4 2 vb2 mhb \
+    xpbm $n_boost_medium 16 xsbm 4 2 vb2 mmb \
+    xpbh $n_boost_high 10 xsbh 4 2 vb2 mhb \
     xptm $n_tail_medium 2 xstm 2 1 vtail mmb \
     xpsm $n_sink_medium 2 xssm 2 1 vsink mmb \
     xpsh $n_sink_high 2 xssh 2 1 vsink mhb \

@@ -112,19 +112,19 @@ vwire m1 $clamp_tap $y_ngate $track(3) 0.2
 stack $clamp_tap $track(3) {via1 via2}
 
 # HEADER
-# Four 5u fingers, wide and short between the vdd rail and the vddr plate. The even strips
-# are vdd and rise to the rail on Metal1. The two odd strips are vddr and join a Metal3
+# Six 5u fingers, wide and short between the vdd rail and the vddr plate. The even strips
+# are vdd and rise to the rail on Metal1. The three odd strips are vddr and join a Metal3
 # plate over the device.
 set header_gate 2.94
 set header_l 0.13
-pmos xhd $header_gate $y_pmos 5 $header_l 4 conn_gates 1 viadrn 0
-foreach k {0 2 4} {
+pmos xhd $header_gate $y_pmos 5 $header_l 6 conn_gates 1 viadrn 0
+foreach k {0 2 4 6} {
     vwire m1 [strip $header_gate $header_l $k] [expr {$y_pmos + 4.5}] $y_rail 0.26
 }
 set plate_left [strip $header_gate $header_l 0]
-set plate_right [strip $header_gate $header_l 4]
+set plate_right [strip $header_gate $header_l 6]
 rect m3 $plate_left [expr {$y_pmos + 0.3}] $plate_right [expr {$y_pmos + 4.7}]
-foreach k {1 3} {
+foreach k {1 3 5} {
     for {set y [expr {$y_pmos + 0.5}]} {$y < $y_pmos + 4.6} {set y [expr {$y + 0.5}]} {
         via via2 [strip $header_gate $header_l $k] $y
     }

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import mismatch_share  # noqa: E402
 import records  # noqa: E402
 
 LOWER = {"min": 12.0, "max": None, "stretch": False}
@@ -60,3 +61,36 @@ def test_garbled_value_fails(case_dir):
     write_values(case_dir, ["gain,tt sample 1,sixteen,dB,schematic"])
     with pytest.raises(ValueError):
         records.sample_values(case_dir)
+
+
+def test_share_parses_a_spread_line_with_settings():
+    line = ("ac ss_cold mode_high=0.0 mode_medium=0.0 mismatch: idd_op_ma=1.1494..1.2661(sigma 0.0384), "
+            "gain_db=15.755..16.814(sigma 0.343), buf_db=-3.0261")
+    match = mismatch_share.SPREAD.match(line)
+    assert match and match.group(2) == "ss_cold"
+    found = {name: (low, high, sigma) for name, low, high, sigma in mismatch_share.SIGMA.findall(match.group(3))}
+    assert found["gain_db"] == ("15.755", "16.814", "0.343")
+    assert found["buf_db"] == ("-3.0261", "", "")
+
+
+def test_share_groups_keep_only_their_devices():
+    xna = mismatch_share.GROUPS["XNA"]
+    assert mismatch_share.keeps(xna, "bias_ref", "XNA", "sg13_lv_nmos")
+    assert not mismatch_share.keeps(xna, "bias_ref", "XNB1", "sg13_lv_nmos")
+    assert not mismatch_share.keeps(xna, "lna_core", "XNA", "sg13_lv_nmos")
+    assert mismatch_share.keeps(mismatch_share.GROUPS["passives"], "lna_core", "XRL1", "rppd")
+    assert not mismatch_share.keeps(mismatch_share.GROUPS["passives"], "lna_core", "XM1", "sg13_lv_nmos")
+
+
+def test_share_marks_the_other_devices(tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    for cell in mismatch_share.CELLS:
+        (source / f"{cell}.spice").write_text(
+            f".subckt {cell} a b\nXNA a a b b sg13_lv_nmos w=1u l=1u ; kept\n"
+            "XNB1 a a b b sg13_lv_nmos w=1u l=1u ; dropped\n.ends\n")
+    mismatch_share.write_cells(mismatch_share.GROUPS["XNA"], tmp_path / "out", source)
+    text = (tmp_path / "out/bias_ref.spice").read_text().splitlines()
+    assert "mm_ok" not in text[1]
+    assert text[2].startswith("XNB1 a a b b sg13_lv_nmos w=1u l=1u mm_ok=0 ;")
+    assert "mm_ok=0" in (tmp_path / "out/lna_core.spice").read_text().splitlines()[1]

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.modes import MODES  # noqa: E402
+import mismatch_share  # noqa: E402
 
 LIMITS = ROOT / "signoff/coldwake.limits.toml"
 PROJECT = ROOT / "signoff/coldwake.toml"
@@ -23,6 +24,9 @@ LOCK_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :]+)*): (.*)$")  # nominal lines, with any settings
 MARGIN_MIN_MV = 50.0  # saturation margin asked of M1, M3, the tail and the sink
 MODE_BENCHES = ("ac", "noise", "sparam")  # the mode rows run at the crossings
+SECOND_SEED = 7  # the second draw of samples at ss_cold
+SHARE_SAMPLES = 100  # samples a group in the contributors' section
+SHARE_LISTED = 5  # contributors listed per figure
 
 
 class RecordError(Exception):
@@ -275,10 +279,14 @@ def mismatch(output, samples, tone_samples):
                                        "unit": spec.get("unit", ""), "stretch": False,
                                        "bench": spec["figure"].split(".")[0], "figure": spec["figure"],
                                        "at": spec.get("at", {})}
-    runs = [("tt", "tt", ["ac", "sparam", "idd"], samples, {}),
-            ("tt", "tt at 1.32 V", ["idd"], samples, {"vdd": 1.32}),
-            ("ss_cold", "ss_cold", ["ac", "sparam"], samples, {}),
-            ("ss_cold", "ss_cold", ["two_tone"], tone_samples, {})]
+    # The second draw at ss_cold uses a seed of its own, so that the slow cold corner is not
+    # judged on one set of samples only.
+    runs = [("tt", "tt", ["ac", "sparam", "idd"], samples, {}, []),
+            ("tt", "tt at 1.32 V", ["idd"], samples, {"vdd": 1.32}, []),
+            ("ss_cold", "ss_cold", ["ac", "sparam"], samples, {}, []),
+            ("ss_cold", f"ss_cold, seed {SECOND_SEED}", ["ac", "sparam"], samples, {},
+             ["--seed", str(SECOND_SEED)]),
+            ("ss_cold", "ss_cold", ["two_tone"], tone_samples, {}, [])]
     lines = ["# Mismatch record", "",
              header("make mc", netlist_note()) + " Each sample is one fixed-seed draw of the "
              "command's mismatch models, in the low mode. A row is listed under the corner where its samples ran, "
@@ -286,10 +294,10 @@ def mismatch(output, samples, tone_samples):
              "| Corner | Row | Limit | Unit | Samples | Mean | Sigma | Mean + 3 sigma | Worst | Outside |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
-    for number, (corner, label, benches, count, at) in enumerate(runs):
+    for number, (corner, label, benches, count, at, seed) in enumerate(runs):
         folder = ROOT / f"build/records/mismatch/run{number}"
         extra = [argument for key, value in at.items() for argument in ("--at", f"{key}={value:g}")]
-        extra += pins("low")
+        extra += pins("low") + seed
         _, run = simulate(MISMATCH, benches, [corner], folder, ["--samples", str(count), *extra])
         if run.returncode not in (0, 1):
             failed.append(f"signoff sim of {' '.join(benches)} at {label} exited with {run.returncode}")
@@ -314,11 +322,46 @@ def mismatch(output, samples, tone_samples):
             outside = sum(not meets(spec, value) for value in found)
             lines.append(f"| {label} | {name} | {bound(spec)} | {spec['unit']} | {len(found)} | "
                          f"{mean:.4g} | {sigma:.3g} | {three:.4g} | {worst:.4g} | {outside} |")
-    lines += ["", "Mean + 3 sigma is mean - 3 sigma for a row with a lower limit.", "",
-              "## Runs that failed", ""]
+    lines += ["", "Mean + 3 sigma is mean - 3 sigma for a row with a lower limit.", ""]
+    lines += contributors(failed)
+    lines += ["## Runs that failed", ""]
     lines += [f"- {item}" for item in failed] if failed else ["None."]
     output.write_text("\n".join(lines) + "\n")
     return 1 if failed else 0
+
+
+def contributors(failed):
+    """The section that ranks the devices by their share of the ss_cold spread."""
+    names = ["passives", *mismatch_share.DEVICES]
+    lines = ["## Largest contributors at ss_cold", "",
+             f"Schematic netlists, {SHARE_SAMPLES} fixed-seed samples a group at ss_cold in the low mode "
+             "(tools/mismatch_share.py). A group keeps the mismatch draws of its own devices and every "
+             "other device runs with mm_ok=0, so each group's draws carry the kit's delvto, factuo, w and "
+             "l of those devices only. Its share is (sigma of the group / sigma with every draw)^2; the "
+             "shares of independent groups add up to about 1 when the spread is linear. Passives are "
+             "every resistor and MIM together and are not ranked with the devices.", ""]
+    try:
+        rows = mismatch_share.shares(names, "ss_cold", SHARE_SAMPLES, None,
+                                     ROOT / "build/records/mismatch/shares", cores=4,
+                                     extra=pins("low"), log=lambda text: None)
+    except mismatch_share.ShareError as error:
+        failed.append(f"contributors: {error}")
+        return lines + ["Not written: the runs failed.", ""]
+    every = rows[0][1]
+    lines.append("With every draw: " + ", ".join(
+        f"{figure} sigma {every[figure][2]:.3g} dB" for figure in mismatch_share.FIGURES) + ".")
+    lines.append("")
+    devices = [row for row in rows if row[0] in mismatch_share.DEVICES]
+    for figure in mismatch_share.FIGURES:
+        ranked = sorted(devices, key=lambda row: -row[2][figure])
+        lines += [f"{figure}, the {SHARE_LISTED} largest device shares:", "",
+                  "| Device | Sigma alone (dB) | Share |", "|---|---|---|"]
+        lines += [f"| {name} | {found[figure][2]:.3g} | {share[figure]:.3f} |"
+                  for name, found, share in ranked[:SHARE_LISTED]]
+        total = sum(row[2][figure] for row in devices)
+        passive = next(row[2][figure] for row in rows if row[0] == "passives")
+        lines += ["", f"Sum of the {len(devices)} device groups' shares: {total:.2f}; passives: {passive:.3f}.", ""]
+    return lines
 
 
 def main(argv=None):
