@@ -659,3 +659,111 @@ the drawn design does (lna_core, lna_tail and bias_ref extracted).
      - minor
      - Stated in the datasheet.
      - idd_pd_medium and idd_pd_high; the datasheet's mode section.
+
+Review of the drawn IP and of the layout pass
+---------------------------------------------
+
+The drawn IP (every block extracted) was reviewed at commit dc1ca4b by reading every cell,
+the layout scripts, the sign-off configuration, the pending list, the README and the
+datasheet, and by running .ci/run on a clean clone, the ac bench on both netlists at tt and
+ss_cold, each node's sensitivity to 10 fF, five sizing changes at fixed current, and rf_in
+loaded with 400 fF over mismatch. Cases R17 to R24 come from it. The plan of the layout pass
+was then reviewed on schematic copies of the cells, which gave P6 and P7 (P8 to P10 concern
+the macro and are answered with it). The fix column gives what the tree of this section does;
+its figures are extracted unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - Layout cost 2.1 to 2.4 dB of gain: 18.09 against 16.00 dB at tt and 16.17 against
+       13.79 dB at ss_cold. Per 10 fF removed, gf gives about 0.6 dB, d1 0.5 dB, g1 and
+       boost 0.25 dB each.
+     - serious
+     - lna_core redrawn with Cc1 over M1, M2 and R2, short g1 and boost rises, x and d1
+       strips cut back to one contact each; Cc3 turned over onto d1 and enlarged to 0.66 pF
+       in out_buf. The loss is now 1.70 dB at tt and 1.91 dB at ss_cold, of which
+       the plates of Cc1 and Cc3 take 0.72 and 0.83 dB. It misses the 1.5 dB
+       that the plan holds it to by 0.41 dB at ss_cold, with three attempts in the design
+       notes, and stands on the pending list (layout_loss).
+     - The layout-loss record (make loss on 010887a); the gain rows.
+   * - R18
+     - The datasheet's 400 fF pad budget came from nominal devices: with 400 fF, 6 of 10
+       samples at ss_hot pass the 7.5 dB NF row and S11 at ss_cold reaches -9.45 dB.
+     - serious
+     - The pad sweep runs over 20 mismatch samples at ss_cold and ss_hot in every mode, and
+       the datasheet's budget is the largest capacitance at which NF and S11 hold at every
+       corner and over those samples. It is a tolerance in the datasheet, not a load in the
+       benches.
+     - The large-signal record (make largesignal on 010887a); datasheet, section Large signals
+       and pad capacitance.
+   * - R19
+     - bias_ref's replicas were single devices at the block's edge, 14:1 to 36:1 from what they
+       set, and the reference block set about four fifths of the gain variance at ss_cold.
+     - serious
+     - The devices were ranked by their share of the spread. XNA and XNB went to L 0.75
+       (6 um² a unit) with XNA amid its eight XNB units inside a ring of dummies, XPA and XPB
+       interdigitated, M2's replica in two fingers of M2's own 6.22 um by 0.13 um and the
+       tail's in three units of 2 um by 0.5 um, each row with a dummy at both ends, and Rref
+       lengthened to 13.6 kohm to keep Iref at 6.4 uA. The five largest shares stand in the
+       mismatch record; XNA still leads with 0.31 of the gain variance.
+     - The mismatch record's section Largest contributors at ss_cold (make mc on 010887a);
+       gain_mismatch_ss_cold and s11_mismatch_ss_cold.
+   * - R20
+     - No sizing change at fixed current moved the band; the boost and d1 poles sit near 2.1
+       and 2.9 GHz at tt.
+     - note
+     - No fix beyond the layout pass: layout capacitance is the lever left at 2 mA.
+     - The layout-loss record; the gain rows.
+   * - R21
+     - .ci/run took 29.5 minutes on 8 cores.
+     - note
+     - startup_release_open is aimed at the gain row, a shorter run than the start-up bench
+       at every corner. The two listed misses of the open injector still run in full.
+     - .ci/run on a clean clone of @CI@ (@CI_TIME@).
+   * - R22
+     - make failed on a fresh clone whose first python3 is 3.11, because the pins need 3.12 or
+       later.
+     - serious
+     - make takes the first of python3, python3.14, python3.13, python3.12 and
+       /usr/bin/python3 that the pins accept, and stops with a message that names the version
+       to pass as PYTHON when none is. .ci/run calls plain make.
+     - tests/test_make_python.py (an interpreter stub that reports 3.11); .ci/run.
+   * - R23
+     - Another draw of 200 samples at ss_cold gave 11.54 dB of gain and -9.63 dB of S11,
+       under the specification.
+     - serious
+     - The mismatch record draws ss_cold twice, with the project's seed and with seed 7.
+       Worst of 200: 13.39 and 13.12 dB of gain, -12.16 and -11.51 dB
+       of S11, against the aims of 13 and -12 dB. The gain aim is met on both draws and gain_mismatch_ss_cold holds 13 dB; the S11 aim is missed on the second draw and is recorded in the design notes.
+     - The mismatch record (make mc on 010887a).
+   * - R24
+     - No headroom row held the higher modes; M3 kept 8.4 mV over Vdsat at ff_hot in the
+       medium mode and 10.7 mV in the high mode.
+     - minor
+     - The rows headroom_medium and headroom_high run the headroom bench with the mode pins
+       set. Both miss and are listed with their figures (13.0 and 10.2 mV at
+       worst).
+     - headroom_medium and headroom_high; signoff/pending.
+   * - P6
+     - A stacked M1 and M3 would split x into one net a finger pair, which netgen does not
+       merge, and the headroom bench and the model read xcore.x.
+     - serious
+     - M1 and M3 stay two devices joined by a short x strap of 1.4 fF, with every x strip cut
+       back to one contact, so x stays one net and the schematic, the headroom bench and the
+       model are unchanged. Removing x's whole extracted capacitance gives back 0.02 dB at tt.
+     - lna_core's LVS (signoff run of lna_core); the headroom row.
+   * - P7
+     - The bottom plates of Cc1 and Cc3 alone cost 0.61 dB at tt and 0.70 dB at ss_cold, so
+       a 1 dB loss leaves almost nothing for the wiring.
+     - serious
+     - The loss is held to 1.5 dB, 1 dB is an aim, and the record states the plates' share.
+       Cc1 at 0.8 and 1.33 pF and Cc1's plate on boost were tried (design notes); only
+       another coupling scheme moves that share.
+     - The layout-loss record's plates' share column.

@@ -70,14 +70,16 @@ are smaller and not recorded (datasheet, section Large signals and pad capacitan
 
 | Cell | Contents | Current at tt (design split) |
 |---|---|---|
-| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter and the high mode's second branch, Cc1 with Rb1, Cc2 with Rb2 | M2 0.76 mA, cascode gate line 0.1 uA |
-| lna_tail | NMOS sink of M1's current | 0.44 mA |
+| lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter and the high mode's second branch, Cc1 with Rb1, Cc2 with Rb2 | M2 0.75 mA, cascode gate line 0.1 uA |
+| lna_tail | NMOS sink of M1's current | 0.43 mA |
 | out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.49 mA |
 | bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors, the modes' drain-switched units and replicas | 0.1 mA |
 | en_ctrl | inverters of en and of the two mode pins, PMOS header of bias_ref, NMOS clamps of the bias lines | leakage |
 
-The split between blocks comes from an operating-point deck on the schematic, which is not
-kept as a bench, and from the iddr row of bias_ref's own configuration, all in the low mode.
+The currents of M2 and the tail come from the headroom bench's operating point on the
+extracted blocks (signoff sim at tt on 010887a), those of out_buf from an operating-point deck
+on the schematic of an earlier tree, which is not kept as a bench, and that of bias_ref from the
+iddr row of its own configuration, all in the low mode.
 Only the total is a row, in each mode.
 
 ## Results
@@ -167,6 +169,52 @@ Run: the whole make check on a clean clone of commit 8804e34, 2026-12-24, .ci/ru
 | en_ctrl | header_drop at vdd=1.08 | ≤ 30 mV | layout | 23.42 | 25.77 | 19.34 |
 | en_ctrl | clamp_leakage | ≤ 100 nA | layout | not held | not held | 6.301 |
 <!-- end of block rows -->
+
+### Loss from schematic to layout
+
+`make loss` runs the ac bench at 2.44 GHz on the schematics and on the extracted layouts, at
+tt and ss_cold in the low mode with nominal devices, and writes doc/layout_loss.md. The
+plates' share is what the schematics lose when the substrate capacitance of the bottom and top
+plates of Cc1 and Cc3 is added to them. The first drawn blocks are the layout-loss record of
+3977c9b; the redrawn lna_core and out_buf are that of 010887a.
+
+| Corner | Before: schematic (dB) | extracted (dB) | loss (dB) | plates (dB) | After: schematic (dB) | extracted (dB) | loss (dB) | plates (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.09 | 16.00 | 2.09 | 0.67 | 18.12 | 16.42 | 1.70 | 0.72 |
+| ss_cold | 16.17 | 13.79 | 2.38 | 0.77 | 16.36 | 14.45 | 1.91 | 0.83 |
+
+The schematics differ between the two runs because bias_ref was redrawn for matching in
+between, with its branch currents retrimmed. The loss is held to 1.5 dB or less at tt and at
+ss_cold, with 1 dB as the aim. The redraw took 0.39 dB off at tt and 0.47 dB at ss_cold, while
+the plates' share grew with Cc3's larger plate on d1, so the loss still misses 1.5 dB by
+0.20 dB at tt and 0.41 dB at ss_cold (layout_loss on the pending list, design notes).
+
+Wiring capacitance of the nodes that cost gain, from the extraction at tt, plates included:
+
+| Node | Before (fF) | After (fF) | Largest couplings after (fF) |
+|---|---|---|---|
+| d1 | 14.1 | 9.7 | vss 6.9, gf 2.0 |
+| gf | 9.3 | 7.8 | vss 4.2, d1 2.0, dbuf 1.0 |
+| g1 | 19.1 | 13.7 | vss 10.6, boost 2.1, s1 0.6 |
+| boost | 18.6 | 12.0 | vss 8.5, g1 2.1, g2 0.6 |
+| x | 19.3 | 1.4 | s1 0.8, vss 0.3, g1 0.1 |
+| s1 | 30.3 | 25.2 | vss 14.1, g2 4.8, vtail 3.0 |
+
+### Mismatch at ss_cold
+
+Over 200 fixed-seed samples at ss_cold (mismatch record of 010887a, every block extracted),
+the gain has a worst of 13.39 dB and S11 of -12.16 dB, and a second draw with seed 7 gives
+13.12 and -11.51 dB, against the aims of 13 dB and -12 dB. The spread comes from the
+reference. The five largest device shares of the variance at ss_cold, each group's draws kept
+alone (schematic, 100 samples a group, section Largest contributors at ss_cold of the record):
+
+| Rank | Gain | Share | S11 | Share |
+|---|---|---|---|---|
+| 1 | XNA, the beta multiplier's diode | 0.31 | XNA | 0.26 |
+| 2 | XRT1-3, the tail replica | 0.23 | XR2A-B, M2's replica | 0.23 |
+| 3 | XPB, the PMOS diode that the mirrors copy | 0.21 | XRT1-3 | 0.22 |
+| 4 | XR2A-B, M2's replica | 0.17 | XPB | 0.18 |
+| 5 | M2 | 0.10 | M2 | 0.14 |
 
 The crossings of the specification's ranges are in doc/crossings_record.md, the mismatch
 spread in doc/mc_record.md, large signals and the pad capacitance in doc/largesignal_record.md, the model's curves in doc/model_sweep.md, and the open items in

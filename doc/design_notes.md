@@ -549,9 +549,9 @@ and the sink keeps 105.7 mV over its knee at ss_hot. The area grew from 2,857 to
 
 ## Layout pass: the loss that stays
 
-After the redraw the loss is 1.69 dB at tt and 1.92 dB at ss_cold, against the 1.5 dB that the
-plan holds it to and the 1 dB aim (layout-loss record). The plates of Cc1 and Cc3 take 0.72 and
-0.83 dB of it. Removing the capacitance of every signal net of the extracted cells (d1, g1,
+After the redraw the loss is 1.70 dB at tt and 1.91 dB at ss_cold, against the 1.5 dB that the
+plan holds it to and the 1 dB aim (layout-loss record of 010887a; 1.69 and 1.92 dB before the
+reference's mismatch pass). The plates of Cc1 and Cc3 take 0.72 and 0.83 dB of it. Removing the capacitance of every signal net of the extracted cells (d1, g1,
 boost, g2, s1, x, gf and rf_out) still leaves 17.86 dB at tt and 15.90 dB at ss_cold against
 18.22 and 16.29 dB on the schematics (ac bench on hand-edited copies of the extracted netlist).
 About 0.1 dB of that rest comes from the reference resistor. bias_ref draws Rref as two rppd
@@ -564,6 +564,66 @@ Cc1 at two other sizes, besides moving Cc1's plate to boost (0.04 dB, plan revie
 another coupling scheme for M1's gate moves the plates' share, and a DC-coupled gate would
 take s1 and the tail's headroom down with boost's level.
 
+## Mismatch pass: the reference pair and the replicas
+
+Over 200 samples at ss_cold the gain had a worst of 12.32 dB and S11 of -10.58 dB (mismatch
+record of a5b9f1f), and a draw with another seed fell to 11.54 and -9.63 dB (plan review R23).
+With only one group's draws kept and every other device at mm_ok=0 (schematic, 100 samples at
+ss_cold), bias_ref's MOS devices set about four fifths of the gain variance, and XNA alone,
+then 2 um², about half of it. Cause: the reference current is set by the offset of the beta
+multiplier's pair over Iref·Rref, about 87 mV, and the replicas were single narrow devices at
+the block's edge. Fix, in bias_ref:
+
+- XNA and its eight XNB units at L 0.75 (6 um² a unit), XNA in the middle of a 5 by 5 array
+  whose outer ring is dummies, and XPA and XPB interdigitated. Rref went from 12.85 to
+  13.6 kohm to bring Iref back to 6.4 uA with the longer pair.
+- M2's replica as two fingers of M2's own 6.22 um by 0.13 um, the tail's as three units of
+  2 um by 0.5 um, each row between two dummy fingers inside one tap ring.
+- The branch counts retrimmed to the new Iref: n_boost 10.5, n_tail 4.78 (M2 at 0.75 mA and
+  the tail at 0.43 mA at tt), and the mode units to n_boost_medium 17.4, n_tail_medium 0.55,
+  n_boost_high 10.4 and n_sink_high 0.75. The L 0.75 loop runs about 5% more current at
+  ss_hot, and 0.9 units of high-mode sink left the sink 2 mV over its knee there.
+
+On 20 extracted samples at ss_cold the gain sigma fell from 0.50 to 0.34 dB and the S11 sigma
+from 1.00 to 0.67 dB (signoff sim of the ac and sparam benches, before and after). The 200-sample
+figures on both draws and the five largest shares are in the mismatch record of 010887a: the
+gain at ss_cold has a mean of 14.53 dB, a sigma of 0.43 dB and a worst of 13.39 dB with the
+project's seed (13.12 dB with seed 7), and S11 a worst of -12.16 dB (-11.51 dB with seed 7).
+The gain aim of 13 dB is met on both draws, and gain_mismatch_ss_cold now holds 13 dB. The S11
+aim of -12 dB is met on the project's draw and missed by 0.49 dB on the other, so
+s11_mismatch_ss_cold stays at -10 dB.
+
+The shares after the redraw (schematic, 100 samples a group) are XNA 0.31, the tail replica
+0.23, XPB 0.21, M2's replica 0.17 and M2 0.10 of the gain variance, and XNA 0.26, M2's replica
+0.23, the tail replica 0.22, XPB 0.18 and M2 0.14 of the S11 variance. The shares add up to
+1.12 to 1.14, so the groups are not quite independent. The replicas run at the density of the
+devices that they set, so a larger replica draws more current, and the supply current at tt
+and 1.32 V already passes 2 mA in 30 of 200 samples (idd_high_supply_mismatch). What is left
+within the row is a larger XNA with its XNB units and a longer XPB with every mirror that
+copies it at the same length, which moves vp and every branch and was not tried.
+
+## The header drops more in the high mode
+
+With the wider M2 replica, bias_ref draws near 0.3 mA at ss_hot in the high mode, and en_ctrl's
+header (four fingers, 20 um) dropped 43 mV from vdd to vddr there, which every PMOS mirror of
+bias_ref loses from its headroom. Fix: the header has six fingers of 5 um (30 um), which drop
+29 mV at that point (op point of the headroom bench, extracted). en_ctrl's area stays 434 um².
+With the high mode's sink units cut from 0.9 to 0.75 of Iref as well, the sink keeps 10.2 mV
+over its knee at ss_hot in the high mode, against 2 mV on the redrawn reference before, and
+still misses the 50 mV of headroom_high.
+
+## Aims that the layout and mismatch passes missed
+
+- NF at every corner of 6.5 dB or less: the best figure is 6.77 dB at ss_hot (noise bench,
+  every block extracted, signoff sim on 010887a), against 6.98 dB before the layout pass. The
+  hot crossings read 6.49 to 6.68 dB (crossings record of 010887a). nf_stretch stays a stretch
+  row at 6.5 dB and no project row is tightened.
+- S11 of -12 dB or less over 200 samples at ss_cold: -12.16 dB on the project's draw and
+  -11.51 dB with seed 7 (mismatch record of 010887a). s11_mismatch_ss_cold stays at -10 dB.
+- A loss from schematic to layout of 1 dB: 1.70 dB at tt and 1.91 dB at ss_cold (layout-loss
+  record of 010887a), over the 1.5 dB that the plan holds it to as well (layout_loss on the
+  pending list).
+
 ## Open items
 
 - Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
@@ -571,18 +631,18 @@ take s1 and the tail's headroom down with boost's level.
   vdd - Vgs3 - Vdsat1 - Vdsat of the tail, because vcas cannot sit above vdd, and at ff, 1.08 V
   and 85 C the three margins add up to about 120 mV. What is left needs a smaller Vgs3 or
   Vdsat at the slow end, an s1 that does not rise with the supply at 1.32 V, and a smaller
-  I1·RL at ff_hot_1v08. Four attempts are recorded above. On the drawn core the tail has 35 mV at ss_hot and 15 mV at ss_hot_bcs, M1 38 mV at ss_hot_bcs and 27 mV at ff_hot_1v08, and M3 42 mV at ff_hot and 23 mV at ff_hot_1v08, where the sum is 124 mV (crossings record of 6935f9e).
+  I1·RL at ff_hot_1v08. Four attempts are recorded above. On the drawn core the tail has 37 mV at ss_hot and 14 mV at ss_hot_bcs, M1 30 mV at ss_hot_bcs and 27 mV at ff_hot_1v08, and M3 47 mV at ff_hot and 29 mV at ff_hot_1v08, where the sum is 137 mV (crossings record of 010887a).
 - Supply current at 1.32 V. The nominal current at tt and 1.32 V is under 2 mA, but the total
   spreads by about 5% (sigma) with the reference current, and M2 rises by 10% from 1.2 to
-  1.32 V. Over 200 samples at tt and 1.32 V the mean is 1.936 mA with a sigma of 0.059 mA, and 27 samples pass 2 mA (mismatch record of 6935f9e). At tt, 1.32 V and 85 C the nominal current is 2.11 mA (crossings record), which the specification does not hold. Three attempts are recorded above.
+  1.32 V. Over 200 samples at tt and 1.32 V the mean is 1.947 mA with a sigma of 0.054 mA, and 30 samples pass 2 mA (mismatch record of 010887a). At tt, 1.32 V and 85 C the nominal current is 2.15 mA (crossings record of 010887a), which the specification does not hold. Three attempts are recorded above.
 - The band still sits on the slope. The boost-node pole lies near 2.1 GHz and d1's near
   3.2 GHz at tt (model bench block matrices), and the 2 mA row leaves no current to move them.
-  The gain at ss_cold over mismatch and the worst in-band S11 there miss the review's aims of
-  13 dB and -12 dB (mismatch record). The noise figure at ss_hot is 7.05 dB, inside the 7.5 dB
-  row and over the 6.5 dB stretch row.
+  The gain at ss_cold over mismatch now meets the review's aim of 13 dB on two draws, and the
+  worst in-band S11 there meets -12 dB on one draw only (mismatch record of 010887a). The noise
+  figure at ss_hot is 6.77 dB, inside the 7.5 dB row and over the 6.5 dB stretch row.
 - Low-frequency supply ripple reaches rf_out nearly whole (-2.6 dB at 1 MHz), through the vbuf
   divider from vddr. The filters act above about 100 MHz.
-- rf_out sits at 0.34 to 0.62 V DC over the corners and crossings in the low mode (crossings record of 6935f9e), and at up to 0.65 V at ff_hot in the medium mode (ac bench, clean-clone run of a41d42c).
+- rf_out sits at 0.35 to 0.62 V DC over the crossings in the low mode (crossings record of 010887a), and at up to 0.65 V at ff_hot in the medium mode (ac bench, clean-clone run of a41d42c).
 - The start-up injector is not needed at the corners run. With its drain open, the startup
   bench still reaches full gain at every corner and mismatch sample, and the wake-up time at
   ss_cold only grows from 0.32 to 0.39 us (wakeup bench, extracted, before the supply filters).
@@ -593,8 +653,8 @@ take s1 and the tail's headroom down with boost's level.
 - Wake-up is set by the core's own coupling rather than the bias lines, and is 0.34 us at
   ss_cold against the 1 us limit.
 - Modes. The high mode's NF misses 5.0 dB at ss_hot, and both modes' intercepts miss at
-  ss_cold (notes above, signoff/pending). In the medium and high modes M3 keeps only 8 to
-  11 mV over Vdsat at ff_hot and the tail 17 to 19 mV at ss_hot, because the tail is 10% up and
-  RL drops more, and in the high mode the sink keeps 4 mV at ss_hot (headroom bench with the
-  mode pins set, signoff sim on commit 4d42e88, extracted). M2 keeps 138 mV or more. The
-  headroom row holds the low mode only.
+  ss_cold (notes above, signoff/pending). In the medium mode M3 keeps 13.0 mV over Vdsat at
+  ff_hot and the tail 20.2 mV at ss_hot, because the tail is up and RL drops more, and in the
+  high mode the sink keeps 10.2 mV at ss_hot and M3 15.4 mV at ff_hot (headroom bench with the
+  mode pins set, signoff sim on 010887a, extracted). The rows headroom_medium and headroom_high
+  hold both modes and stand on the pending list.
