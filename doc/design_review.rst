@@ -690,7 +690,7 @@ its figures are extracted unless they say otherwise.
        strips cut back to one contact each; Cc3 turned over onto d1 and enlarged to 0.66 pF
        in out_buf. The loss is now 1.70 dB at tt and 1.91 dB at ss_cold, of which
        the plates of Cc1 and Cc3 take 0.72 and 0.83 dB. It misses the 1.5 dB
-       that the plan holds it to by 0.41 dB at ss_cold, with three attempts in the design
+       that the plan holds it to by 0.20 dB at tt and 0.41 dB at ss_cold, with three attempts in the design
        notes, and stands on the pending list (layout_loss).
      - The layout-loss record (make loss on 010887a); the gain rows.
    * - R18
@@ -700,8 +700,9 @@ its figures are extracted unless they say otherwise.
      - The pad sweep runs over 20 mismatch samples at ss_cold and ss_hot in every mode, and
        the datasheet's budget is the largest capacitance at which NF and S11 hold at every
        corner and over those samples. It is a tolerance in the datasheet, not a load in the
-       benches.
-     - The large-signal record (make largesignal on 010887a); datasheet, section Large signals
+       benches: 416 fF where the low mode's rows hold, 351 fF with the medium mode's NF
+       row too.
+     - The large-signal record (make largesignal on 3d78191); datasheet, section Large signals
        and pad capacitance.
    * - R19
      - bias_ref's replicas were single devices at the block's edge, 14:1 to 36:1 from what they
@@ -726,7 +727,7 @@ its figures are extracted unless they say otherwise.
      - note
      - startup_release_open is aimed at the gain row, a shorter run than the start-up bench
        at every corner. The two listed misses of the open injector still run in full.
-     - .ci/run on a clean clone of @CI@ (@CI_TIME@).
+     - .ci/run on a clean clone of 3d78191 (28 min 25 s, of which make check 1410 s).
    * - R22
      - make failed on a fresh clone whose first python3 is 3.11, because the pins need 3.12 or
        later.

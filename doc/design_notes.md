@@ -650,8 +650,9 @@ still misses the 50 mV of headroom_high.
   current, so leakage starts it. The planted fault startup_injector_open is therefore not
   caught by the startup row or by the wake_up row, and both entries stay listed. The fault that
   the startup row catches is startup_release_open, a start-up that never turns off.
-- Wake-up is set by the core's own coupling rather than the bias lines, and is 0.34 us at
-  ss_cold against the 1 us limit.
+- Wake-up is set by the core's own coupling rather than the bias lines, and is 0.41 us at
+  ss_cold against the 1 us limit (clean-clone run of 3d78191; 0.36 us in that of 8804e34, before
+  the layout and mismatch passes; the cause of the rise was not traced).
 - Modes. The high mode's NF misses 5.0 dB at ss_hot, and both modes' intercepts miss at
   ss_cold (notes above, signoff/pending). In the medium mode M3 keeps 13.0 mV over Vdsat at
   ff_hot and the tail 20.2 mV at ss_hot, because the tail is up and RL drops more, and in the
