@@ -72,13 +72,13 @@ signals and pad capacitance).
 |---|---|---|
 | lna_core | M1, cascode M3 with its gate line, M2, RL split over its filter, R2 with its rail filter and the high mode's second branch, Cc1 with Rb1, Cc2 with Rb2 | M2 0.75 mA, cascode gate line 0.1 uA |
 | lna_tail | NMOS sink of M1's current | 0.43 mA |
-| out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.49 mA |
-| bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors, the modes' drain-switched units and replicas | 0.1 mA |
+| out_buf | Cc3 with Rb3, drain filter, NMOS follower and its sink | 0.48 mA |
+| bias_ref | beta multiplier at K = 8 with an rppd and rsil reference resistor, static start-up, mirrors, the modes' drain-switched units and replicas | 0.14 mA |
 | en_ctrl | inverters of en and of the two mode pins, PMOS header of bias_ref, NMOS clamps of the bias lines | leakage |
 
-The currents of M2 and the tail come from the headroom bench's operating point on the
-extracted blocks (signoff sim at tt on 010887a), those of out_buf from an operating-point deck
-on the schematic of an earlier tree, which is not kept as a bench, and that of bias_ref from the
+The currents of M2, the tail and the follower's sink are the drain currents of the headroom
+bench's device copies at its operating point on the extracted blocks (signoff sim of the
+headroom bench at tt on 010887a, printed by hand from its deck), and that of bias_ref is the
 iddr row of its own configuration, all in the low mode.
 Only the total is a row, in each mode.
 

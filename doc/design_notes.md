@@ -629,11 +629,11 @@ still misses the 50 mV of headroom_high.
 - Headroom. The row holds M1, M3, the tail and the follower's sink to 50 mV over Vdsat at every
   corner and misses at ss_hot and ff_hot. At ss and 85 C, M1 and the tail share at most
   vdd - Vgs3 - Vdsat1 - Vdsat of the tail, because vcas cannot sit above vdd, and at ff, 1.08 V
-  and 85 C the three margins add up to about 120 mV. What is left needs a smaller Vgs3 or
+  and 85 C the three margins add up to about 137 mV. What is left needs a smaller Vgs3 or
   Vdsat at the slow end, an s1 that does not rise with the supply at 1.32 V, and a smaller
   I1·RL at ff_hot_1v08. Four attempts are recorded above. On the drawn core the tail has 37 mV at ss_hot and 14 mV at ss_hot_bcs, M1 30 mV at ss_hot_bcs and 27 mV at ff_hot_1v08, and M3 47 mV at ff_hot and 29 mV at ff_hot_1v08, where the sum is 137 mV (crossings record of 010887a).
 - Supply current at 1.32 V. The nominal current at tt and 1.32 V is under 2 mA, but the total
-  spreads by about 5% (sigma) with the reference current, and M2 rises by 10% from 1.2 to
+  spreads by about 3% (sigma) with the reference current, and M2 rises by 10% from 1.2 to
   1.32 V. Over 200 samples at tt and 1.32 V the mean is 1.947 mA with a sigma of 0.054 mA, and 30 samples pass 2 mA (mismatch record of 010887a). At tt, 1.32 V and 85 C the nominal current is 2.15 mA (crossings record of 010887a), which the specification does not hold. Three attempts are recorded above.
 - The band still sits on the slope. The boost-node pole lies near 2.1 GHz and d1's near
   3.2 GHz at tt (model bench block matrices), and the 2 mA row leaves no current to move them.
