@@ -160,8 +160,8 @@ layouts) unless they say otherwise.
      - The README's port table is split, and the ideal 10 pF DC block under every port
        figure is not stated.
      - minor
-     - The table is whole and the block is stated beside it, with the effect of a 1 nF
-       block at tt.
+     - The table is whole and the block is stated beside it, with the higher S11 and the
+       longer wake-up and mode changes that a larger block gives.
      - The README's port table.
    * - R6
      - Gain and S11 fail over mismatch at ss_cold: 100 samples reach 11.30 dB and -9.80 dB,

@@ -55,12 +55,13 @@ between blocks and the pad carry estimated loads.
 
 The DC levels are the s1_dc and rf_out_dc figures of the ac bench over the four corners and the
 crossings in the low mode (crossings record, extracted) and over the four corners in the two
-higher modes (clean-clone run of a41d42c). Every port figure is taken through an ideal 10 pF DC
-block at rf_in. With 1 nF instead, NF reads 0.07 dB lower at tt and ss_cold, while S11 reads
-2.5 dB higher at tt (-16.9 dB) and 0.5 dB higher at ss_cold (-11.9 dB), because the 10 pF
-block's reactance helps the match. The NF figures are therefore the conservative ones and the
-S11 figures are not (copies of the sparam and noise benches with the block changed, signoff sim
-on commit 6935f9e, extracted).
+higher modes (clean-clone run of a41d42c). Every port figure, the wake-up and the mode changes
+included, is taken through an ideal 10 pF DC block at rf_in. The block's reactance helps the
+match, and through a larger block S11 reads higher than in the s11 row. A larger block also
+lengthens the wake-up and the mode changes, because rf_in recharges through it. In power-down
+rf_in falls towards 0 V and a mode change moves its level, and in both cases the block charges
+to the new level through the 50 ohm source. The wake-up and mode-change figures hold for the
+10 pF block.
 
 The pad and ESD may add up to 416 fF at rf_in, beyond the 25 fF route estimate, before S11
 or NF leaves the low mode's rows at any corner or in any of 20 mismatch samples at ss_cold and

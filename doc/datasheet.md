@@ -27,7 +27,7 @@ pins select a medium and a high mode of 2.87 and 3.71 mA for more gain and a low
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | Process | tt, ss and ff MOS with typical, worst and best passives (corners below) |
-| Source | 50 ohm through a 10 pF DC block |
+| Source | 50 ohm through a 10 pF DC block (a larger block lengthens the wake-up and the mode changes) |
 | Load | 150 fF |
 
 The specification's corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
